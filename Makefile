@@ -1,0 +1,37 @@
+# ============================================================================
+# Makefile   builds the readout's netlists and runs its checks
+# ============================================================================
+
+PYTHON   ?= python3
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+
+.PHONY: all cells rtl test unit signoff clean
+
+all: cells rtl
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+
+cells: $(NETLISTS)
+
+# xschem exits 0 on a broken schematic, so the netlist is checked for its subcircuit.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) > $@.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ----------------------------------------------------------------------------
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv

@@ -1,0 +1,180 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias.sch   constant-gm bias with start-up and references} -400 -420 0 0 0.4 0.4 {}
+T {core: 1 uA a branch, MN1 and MP4 are the consumers' own units (W=2 and W=5, L=1)} -200 -220 0 0 0.25 0.25 {}
+T {K = 4 by four repeated units, R1 sets I = 1 uA at tt} -200 -200 0 0 0.25 0.25 {}
+T {start-up: x is held at vdd in power-down and follows vdd through CS1 on a supply ramp,} -200 280 0 0 0.25 0.25 {}
+T {MS1 pulls pbias down until the core's nbias turns MS3 on and empties x, then no current flows} -200 300 0 0 0.25 0.25 {}
+T {power-down: pd pulls every bias gate to its rail} 800 -220 0 0 0.25 0.25 {}
+T {vaz: unit NMOS diode at 1 uA (about 0.6 V); MT lifts node r to about 1.0 V} 800 260 0 0 0.25 0.25 {}
+T {vbp: PMOS follower with its own well, level set by the replica MR at the same density,} 1200 260 0 0 0.25 0.25 {}
+T {so vbp copies node r; it sinks strongly and sources the 2 uA of MO1 and MO2} 1200 280 0 0 0.25 0.25 {}
+T {vbp decoupling: 8 pF, keeps a 1.6 pC hold-plate kick near 0.2 V} 1800 260 0 0 0.25 0.25 {}
+T {estimated wire loads} -200 700 0 0 0.25 0.25 {}
+C {iopin.sym} -380 -340 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -380 -310 0 0 {name=p2 lab=vss}
+C {ipin.sym} -380 -280 0 0 {name=p3 lab=pd}
+C {opin.sym} -380 -250 0 0 {name=p4 lab=nbias}
+C {opin.sym} -380 -220 0 0 {name=p5 lab=pbias}
+C {opin.sym} -380 -190 0 0 {name=p6 lab=vaz}
+C {opin.sym} -380 -160 0 0 {name=p7 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=nbias}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=pbias}
+C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=pbias}
+C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MN1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 10 0 1 {name=l9 lab=nbias}
+C {lab_pin.sym} -20 40 0 0 {name=l10 lab=nbias}
+C {lab_pin.sym} 20 70 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 40 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MN2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 10 0 1 {name=l13 lab=pbias}
+C {lab_pin.sym} 180 40 0 0 {name=l14 lab=nbias}
+C {lab_pin.sym} 220 70 0 1 {name=l15 lab=rs}
+C {lab_pin.sym} 220 40 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 40 0 0 {name=MN3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 10 0 1 {name=l17 lab=pbias}
+C {lab_pin.sym} 300 40 0 0 {name=l18 lab=nbias}
+C {lab_pin.sym} 340 70 0 1 {name=l19 lab=rs}
+C {lab_pin.sym} 340 40 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 40 0 0 {name=MN4 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 10 0 1 {name=l21 lab=pbias}
+C {lab_pin.sym} 420 40 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 460 70 0 1 {name=l23 lab=rs}
+C {lab_pin.sym} 460 40 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 40 0 0 {name=MN5 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 10 0 1 {name=l25 lab=pbias}
+C {lab_pin.sym} 540 40 0 0 {name=l26 lab=nbias}
+C {lab_pin.sym} 580 70 0 1 {name=l27 lab=rs}
+C {lab_pin.sym} 580 40 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 180 0 0 {name=R1 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 150 0 0 {name=l29 lab=rs}
+C {lab_pin.sym} 200 210 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 180 180 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MS1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l32 lab=pbias}
+C {lab_pin.sym} -20 400 0 0 {name=l33 lab=x}
+C {lab_pin.sym} 20 430 0 1 {name=l34 lab=sx}
+C {lab_pin.sym} 20 400 0 1 {name=l35 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 540 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l36 lab=sx}
+C {lab_pin.sym} -20 540 0 0 {name=l37 lab=pdb}
+C {lab_pin.sym} 20 570 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 20 540 0 1 {name=l39 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MS3 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l40 lab=x}
+C {lab_pin.sym} 180 400 0 0 {name=l41 lab=nbias}
+C {lab_pin.sym} 220 430 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 220 400 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l45 lab=pdb}
+C {lab_pin.sym} 420 430 0 1 {name=l46 lab=x}
+C {lab_pin.sym} 420 400 0 1 {name=l47 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CS1 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 600 430 0 0 {name=l49 lab=x}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MD1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 780 -100 0 0 {name=l51 lab=pd}
+C {lab_pin.sym} 820 -70 0 1 {name=l52 lab=pdb}
+C {lab_pin.sym} 820 -100 0 1 {name=l53 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=MD2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 10 0 1 {name=l54 lab=pdb}
+C {lab_pin.sym} 780 40 0 0 {name=l55 lab=pd}
+C {lab_pin.sym} 820 70 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 820 40 0 1 {name=l57 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 40 0 0 {name=MD3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 10 0 1 {name=l58 lab=nbias}
+C {lab_pin.sym} 980 40 0 0 {name=l59 lab=pd}
+C {lab_pin.sym} 1020 70 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1020 40 0 1 {name=l61 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MD4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 980 -100 0 0 {name=l63 lab=pdb}
+C {lab_pin.sym} 1020 -70 0 1 {name=l64 lab=pbias}
+C {lab_pin.sym} 1020 -100 0 1 {name=l65 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MB1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 780 400 0 0 {name=l67 lab=pbias}
+C {lab_pin.sym} 820 430 0 1 {name=l68 lab=r}
+C {lab_pin.sym} 820 400 0 1 {name=l69 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MB2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 980 400 0 0 {name=l71 lab=pbias}
+C {lab_pin.sym} 1020 430 0 1 {name=l72 lab=r}
+C {lab_pin.sym} 1020 400 0 1 {name=l73 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 540 0 0 {name=MT W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 510 0 1 {name=l74 lab=r}
+C {lab_pin.sym} 780 540 0 0 {name=l75 lab=r}
+C {lab_pin.sym} 820 570 0 1 {name=l76 lab=vaz}
+C {lab_pin.sym} 820 540 0 1 {name=l77 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 680 0 0 {name=MA W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 650 0 1 {name=l78 lab=vaz}
+C {lab_pin.sym} 780 680 0 0 {name=l79 lab=vaz}
+C {lab_pin.sym} 820 710 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 820 680 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MR W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l82 lab=r}
+C {lab_pin.sym} 1180 400 0 0 {name=l83 lab=vg}
+C {lab_pin.sym} 1220 430 0 1 {name=l84 lab=vg}
+C {lab_pin.sym} 1220 400 0 1 {name=l85 lab=r}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 540 0 0 {name=MK W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 510 0 1 {name=l86 lab=vg}
+C {lab_pin.sym} 1180 540 0 0 {name=l87 lab=nbias}
+C {lab_pin.sym} 1220 570 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 1220 540 0 1 {name=l89 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MO1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 1380 400 0 0 {name=l91 lab=pbias}
+C {lab_pin.sym} 1420 430 0 1 {name=l92 lab=vbp}
+C {lab_pin.sym} 1420 400 0 1 {name=l93 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MO2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 1580 400 0 0 {name=l95 lab=pbias}
+C {lab_pin.sym} 1620 430 0 1 {name=l96 lab=vbp}
+C {lab_pin.sym} 1620 400 0 1 {name=l97 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 540 0 0 {name=MF1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 510 0 1 {name=l98 lab=vbp}
+C {lab_pin.sym} 1380 540 0 0 {name=l99 lab=vg}
+C {lab_pin.sym} 1420 570 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 1420 540 0 1 {name=l101 lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 540 0 0 {name=MF2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 510 0 1 {name=l102 lab=vbp}
+C {lab_pin.sym} 1580 540 0 0 {name=l103 lab=vg}
+C {lab_pin.sym} 1620 570 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 1620 540 0 1 {name=l105 lab=vbp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CD1 model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l106 lab=vbp}
+C {lab_pin.sym} 1800 430 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 400 0 0 {name=CD2 model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 370 0 0 {name=l108 lab=vbp}
+C {lab_pin.sym} 1900 430 0 0 {name=l109 lab=vss}
+C {parax_cap.sym} -200 780 0 0 {name=C1 gnd=0 value=5f m=1}
+C {lab_pin.sym} -200 770 0 0 {name=l110 lab=nbias}
+C {parax_cap.sym} -100 780 0 0 {name=C2 gnd=0 value=5f m=1}
+C {lab_pin.sym} -100 770 0 0 {name=l111 lab=pbias}
+C {parax_cap.sym} 0 780 0 0 {name=C3 gnd=0 value=1f m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l112 lab=x}
+C {parax_cap.sym} 100 780 0 0 {name=C4 gnd=0 value=1f m=1}
+C {lab_pin.sym} 100 770 0 0 {name=l113 lab=pdb}
+C {parax_cap.sym} 200 780 0 0 {name=C5 gnd=0 value=2f m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l114 lab=rs}
+C {parax_cap.sym} 300 780 0 0 {name=C6 gnd=0 value=1f m=1}
+C {lab_pin.sym} 300 770 0 0 {name=l115 lab=r}
+C {parax_cap.sym} 400 780 0 0 {name=C7 gnd=0 value=1f m=1}
+C {lab_pin.sym} 400 770 0 0 {name=l116 lab=vg}
+C {parax_cap.sym} 500 780 0 0 {name=C8 gnd=0 value=3f m=1}
+C {lab_pin.sym} 500 770 0 0 {name=l117 lab=vaz}
+C {parax_cap.sym} 600 780 0 0 {name=C9 gnd=0 value=5f m=1}
+C {lab_pin.sym} 600 770 0 0 {name=l118 lab=vbp}

@@ -8,7 +8,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all cells rtl test unit signoff clean
+.PHONY: all cells rtl chain test unit signoff clean
 
 all: cells rtl
 
@@ -35,3 +35,24 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+
+chain: all
+	signoff sim signoff/ammeter.toml chain --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole; only a last line of SIGNOFF PASS is signed off.
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

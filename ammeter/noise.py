@@ -112,3 +112,12 @@ def average_variance(freq, density, period):
 def sampled_ktc(capacitance, temperature_c):
     """Variance of the voltage sampled on a capacitor, kT/C."""
     return BOLTZMANN * (temperature_c + 273.15) / capacitance
+
+
+def band_variance(freq, density):
+    """Plain integral of a one-sided density, for a node sampled once."""
+    _check(freq, density, 1.0)
+    return sum(
+        _mean_density(density[index], density[index + 1]) * (freq[index + 1] - freq[index])
+        for index in range(len(freq) - 1)
+    )

@@ -57,7 +57,7 @@ C {lab_pin.sym} 580 10 0 1 {name=l25 lab=pbias}
 C {lab_pin.sym} 540 40 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 580 70 0 1 {name=l27 lab=rs}
 C {lab_pin.sym} 580 40 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 180 0 0 {name=R1 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 180 0 0 {name=R1 W=1 L=170.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 150 0 0 {name=l29 lab=rs}
 C {lab_pin.sym} 200 210 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 180 180 0 0 {name=l31 lab=vss}
@@ -114,67 +114,87 @@ C {lab_pin.sym} 1020 370 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 980 400 0 0 {name=l71 lab=pbias}
 C {lab_pin.sym} 1020 430 0 1 {name=l72 lab=r}
 C {lab_pin.sym} 1020 400 0 1 {name=l73 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 540 0 0 {name=MT W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 540 0 0 {name=MT W=40.0 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 510 0 1 {name=l74 lab=r}
 C {lab_pin.sym} 780 540 0 0 {name=l75 lab=r}
 C {lab_pin.sym} 820 570 0 1 {name=l76 lab=vaz}
 C {lab_pin.sym} 820 540 0 1 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 680 0 0 {name=MA W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 680 0 0 {name=MA1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 650 0 1 {name=l78 lab=vaz}
 C {lab_pin.sym} 780 680 0 0 {name=l79 lab=vaz}
 C {lab_pin.sym} 820 710 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 820 680 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MR W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l82 lab=r}
-C {lab_pin.sym} 1180 400 0 0 {name=l83 lab=vg}
-C {lab_pin.sym} 1220 430 0 1 {name=l84 lab=vg}
-C {lab_pin.sym} 1220 400 0 1 {name=l85 lab=r}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 680 0 0 {name=MA2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 650 0 1 {name=l82 lab=vaz}
+C {lab_pin.sym} 980 680 0 0 {name=l83 lab=vaz}
+C {lab_pin.sym} 1020 710 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 1020 680 0 1 {name=l85 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MR1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l86 lab=r}
+C {lab_pin.sym} 1180 400 0 0 {name=l87 lab=vg}
+C {lab_pin.sym} 1220 430 0 1 {name=l88 lab=vg}
+C {lab_pin.sym} 1220 400 0 1 {name=l89 lab=r}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 680 0 0 {name=MR2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 650 0 1 {name=l90 lab=r}
+C {lab_pin.sym} 1180 680 0 0 {name=l91 lab=vg}
+C {lab_pin.sym} 1220 710 0 1 {name=l92 lab=vg}
+C {lab_pin.sym} 1220 680 0 1 {name=l93 lab=r}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 540 0 0 {name=MK W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 510 0 1 {name=l86 lab=vg}
-C {lab_pin.sym} 1180 540 0 0 {name=l87 lab=nbias}
-C {lab_pin.sym} 1220 570 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 1220 540 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1220 510 0 1 {name=l94 lab=vg}
+C {lab_pin.sym} 1180 540 0 0 {name=l95 lab=nbias}
+C {lab_pin.sym} 1220 570 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 1220 540 0 1 {name=l97 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MO1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 1380 400 0 0 {name=l91 lab=pbias}
-C {lab_pin.sym} 1420 430 0 1 {name=l92 lab=vbp}
-C {lab_pin.sym} 1420 400 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1420 370 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 1380 400 0 0 {name=l99 lab=pbias}
+C {lab_pin.sym} 1420 430 0 1 {name=l100 lab=vbp}
+C {lab_pin.sym} 1420 400 0 1 {name=l101 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MO2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 1580 400 0 0 {name=l95 lab=pbias}
-C {lab_pin.sym} 1620 430 0 1 {name=l96 lab=vbp}
-C {lab_pin.sym} 1620 400 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 1620 370 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1580 400 0 0 {name=l103 lab=pbias}
+C {lab_pin.sym} 1620 430 0 1 {name=l104 lab=vbp}
+C {lab_pin.sym} 1620 400 0 1 {name=l105 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 540 0 0 {name=MF1 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 510 0 1 {name=l98 lab=vbp}
-C {lab_pin.sym} 1380 540 0 0 {name=l99 lab=vg}
-C {lab_pin.sym} 1420 570 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 1420 540 0 1 {name=l101 lab=vbp}
+C {lab_pin.sym} 1420 510 0 1 {name=l106 lab=vbp}
+C {lab_pin.sym} 1380 540 0 0 {name=l107 lab=vg}
+C {lab_pin.sym} 1420 570 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 1420 540 0 1 {name=l109 lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 540 0 0 {name=MF2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 510 0 1 {name=l102 lab=vbp}
-C {lab_pin.sym} 1580 540 0 0 {name=l103 lab=vg}
-C {lab_pin.sym} 1620 570 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 1620 540 0 1 {name=l105 lab=vbp}
+C {lab_pin.sym} 1620 510 0 1 {name=l110 lab=vbp}
+C {lab_pin.sym} 1580 540 0 0 {name=l111 lab=vg}
+C {lab_pin.sym} 1620 570 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 1620 540 0 1 {name=l113 lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 680 0 0 {name=MF3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 650 0 1 {name=l114 lab=vbp}
+C {lab_pin.sym} 1380 680 0 0 {name=l115 lab=vg}
+C {lab_pin.sym} 1420 710 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 1420 680 0 1 {name=l117 lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 680 0 0 {name=MF4 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 650 0 1 {name=l118 lab=vbp}
+C {lab_pin.sym} 1580 680 0 0 {name=l119 lab=vg}
+C {lab_pin.sym} 1620 710 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 1620 680 0 1 {name=l121 lab=vbp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CD1 model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 0 {name=l106 lab=vbp}
-C {lab_pin.sym} 1800 430 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1800 370 0 0 {name=l122 lab=vbp}
+C {lab_pin.sym} 1800 430 0 0 {name=l123 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 400 0 0 {name=CD2 model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 370 0 0 {name=l108 lab=vbp}
-C {lab_pin.sym} 1900 430 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1900 370 0 0 {name=l124 lab=vbp}
+C {lab_pin.sym} 1900 430 0 0 {name=l125 lab=vss}
 C {parax_cap.sym} -200 780 0 0 {name=C1 gnd=0 value=5f m=1}
-C {lab_pin.sym} -200 770 0 0 {name=l110 lab=nbias}
+C {lab_pin.sym} -200 770 0 0 {name=l126 lab=nbias}
 C {parax_cap.sym} -100 780 0 0 {name=C2 gnd=0 value=5f m=1}
-C {lab_pin.sym} -100 770 0 0 {name=l111 lab=pbias}
+C {lab_pin.sym} -100 770 0 0 {name=l127 lab=pbias}
 C {parax_cap.sym} 0 780 0 0 {name=C3 gnd=0 value=1f m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l112 lab=x}
+C {lab_pin.sym} 0 770 0 0 {name=l128 lab=x}
 C {parax_cap.sym} 100 780 0 0 {name=C4 gnd=0 value=1f m=1}
-C {lab_pin.sym} 100 770 0 0 {name=l113 lab=pdb}
+C {lab_pin.sym} 100 770 0 0 {name=l129 lab=pdb}
 C {parax_cap.sym} 200 780 0 0 {name=C5 gnd=0 value=2f m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l114 lab=rs}
+C {lab_pin.sym} 200 770 0 0 {name=l130 lab=rs}
 C {parax_cap.sym} 300 780 0 0 {name=C6 gnd=0 value=1f m=1}
-C {lab_pin.sym} 300 770 0 0 {name=l115 lab=r}
+C {lab_pin.sym} 300 770 0 0 {name=l131 lab=r}
 C {parax_cap.sym} 400 780 0 0 {name=C7 gnd=0 value=1f m=1}
-C {lab_pin.sym} 400 770 0 0 {name=l116 lab=vg}
+C {lab_pin.sym} 400 770 0 0 {name=l132 lab=vg}
 C {parax_cap.sym} 500 780 0 0 {name=C8 gnd=0 value=3f m=1}
-C {lab_pin.sym} 500 770 0 0 {name=l117 lab=vaz}
+C {lab_pin.sym} 500 770 0 0 {name=l133 lab=vaz}
 C {parax_cap.sym} 600 780 0 0 {name=C9 gnd=0 value=5f m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l118 lab=vbp}
+C {lab_pin.sym} 600 770 0 0 {name=l134 lab=vbp}

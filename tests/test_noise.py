@@ -71,3 +71,54 @@ def test_bad_input_fails(freq, density, period):
         noise.difference_variance(freq, density, period)
     with pytest.raises(ValueError):
         noise.average_variance(freq, density, period)
+
+
+# ----------------------------------------------------------------------------
+# Post script of the noise bench
+# ----------------------------------------------------------------------------
+
+from ammeter import noise_post  # noqa: E402
+
+
+def write_case(folder, integrator_density, buffer_density, ohms=1 / (2 * math.pi * 1e3 * 5e-12)):
+    with open(folder / "noise_integrator.txt", "w") as table:
+        for f in GRID:
+            table.write(f" {f:.6e}  {math.sqrt(integrator_density(f)):.6e}\n")
+    with open(folder / "noise_buffer.txt", "w") as table:
+        for f in GRID:
+            table.write(f" {f:.6e}  {math.sqrt(buffer_density(f)):.6e}\n")
+    (folder / "run.log").write_text(f"noise_transfer 1000 {ohms:.6e}\n")
+
+
+def test_post_refers_integrator_noise_to_the_input(tmp_path, monkeypatch, capsys):
+    # 1e-26 A^2/Hz white on 5 pF: sqrt(S / 2T) = 7.07 pA
+    write_case(tmp_path, lambda f: 1e-26 / (2 * math.pi * f * 5e-12) ** 2, lambda f: 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise_post.main() == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("noise_pa = ")[1].split()[0])
+    assert value == pytest.approx(7.07, rel=0.01)
+    assert "noise_cf_pf = 5.0000" in printed
+
+
+def test_post_adds_buffer_in_quadrature(tmp_path):
+    # 100 uV rms of buffer output is 5 pA at 20 MOhm; 1e-15 V^2/Hz over 10 MHz
+    write_case(
+        tmp_path,
+        lambda f: 1e-26 / (2 * math.pi * f * 5e-12) ** 2,
+        lambda f: 1e-15 if f < 1e7 else 1e-15 * (1e7 / f) ** 20,
+    )
+    total, parts, _ = noise_post.input_referred(str(tmp_path))
+    assert parts["buffer"] == pytest.approx(5e-12, rel=0.02)
+    assert total == pytest.approx(math.hypot(7.07e-12, 5e-12), rel=0.02)
+
+
+def test_post_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
+    (tmp_path / "noise_buffer.txt").write_text("1e3 1e-9 extra\n")
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
+    (tmp_path / "run.log").write_text("noise_transfer 1000 -5\n")
+    assert noise_post.main() == 1

@@ -1,0 +1,127 @@
+.. ===========================================================================
+.. design_review.rst   faults found in the plan, and what covers them
+.. ===========================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was read against the requirements before any circuit was drawn.
+Each finding below was shown with a failing case, worked by hand with the
+kit's parameters, and the plan was changed before design started. The table
+gives the case, its severity, the fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tt, 20 pF electrode, -20 nA after +20 nA: s1 closed onto C_H1 still
+       holding the last V1, the OTA pushed charge into C_dl and the result
+       read about 3% low, depending on the previous one.
+     - blocks function
+     - Hold plates are precharged to vref at tick 38, s0 and s1 close during
+       reset, s1 stays closed until tick 143.
+     - chain (+20, -20, 0 nA in that order), inl (unequal steps)
+   * - 2
+     - ss, 1.62 V, 0 C, full scale: the flip-around hold put the fd_ota
+       input common mode at 0.61 V, below what its NMOS pair needs.
+     - blocks inl at ss_cold
+     - Buffer-side plates sample vbp (about 1.0 V), so the hold common mode
+       spans vcm to vcm + 0.4 V.
+     - buffer (prints hold_cm_in_v at +-20 nA)
+   * - 3
+     - ss_cold, code 63: autozero restarted from the whole 60 V_os and 11
+       ticks left 67 uV, about 115 uV in total, and codes 0 and 63 differed
+       by 50 uV.
+     - costs most of the offset row
+     - Autozero lasts 30 ticks after V1, A_OL of at least 90 dB, offset runs
+       start from the reset state.
+     - offset at trim 0 and 63
+   * - 4
+     - ss, 1.62 V, 0 C: the auxiliary pair referred to vref clipped
+       corrections above 1.5 sigma.
+     - blocks offset at ss_cold
+     - Auxiliary pair referred to vaz (about 0.6 V), main pair offset at most
+       3.5 mV at 3 sigma, autozero window 0.28 V to 0.92 V.
+     - offset (prints az_out_v)
+   * - 5
+     - ff, 1.98 V, 70 C, power-down with clk running: the nonoverlap clock
+       switched 1.7 pF and drew 3.3 uA.
+     - blocks powerdown_current
+     - pd gates clk at the nonoverlap input, both phases rest low.
+     - chain (clk runs through power-down, ipd_ua)
+   * - 6
+     - 70 C, 20 pF: the OTA noise bandwidth with C_H on its output is
+       4.5 MHz, and a 2 pF buffer load alone gives 3.5 pA.
+     - costs noise margin
+     - e_n of at most 11 nV/sqrt(Hz), 6 pF on each buffer output.
+     - noise at every corner
+   * - 7
+     - 1 nF electrode trimmed with 20 pF: steps of we between phases return
+       as charge in the window and move the gain by about 1.2%.
+     - blocks gain_error with 1 nF
+     - A_OL of at least 90 dB, trim picked with the electrode in use, the
+       signal current across the whole electrode.
+     - trim at cel = 20p and 1n
+   * - 8
+     - en rising after a long power-down: the first conversions came from an
+       amplifier that was not zeroed, and valid rose with no conversion
+       behind it.
+     - function fails at mode entry
+     - Wake-up drives azi and azs for 10 ticks, rst_n enters power-down at
+       once, valid rises only after a whole conversion.
+     - chain (starts in power-down, prints first_valid_us)
+   * - 9
+     - A 5-bit trim of +-10% cannot reach the kit's MIM corners (+12.0% and
+       -11.4% for 4 pF, +17% and -15% for 30 fF).
+     - blocks gain_error at ss_cold and ff_hot
+     - Six binary branches of 30 fF beside 4.04 pF, nominal code 32.
+     - trim (prints trim_code)
+
+2. Second reading
+-----------------
+
+A second reading of the plan raised three more cases. Each was entered here
+with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The fd_ota offset appears in full in outp - outn. At 3.5 mV a trim
+       from one +20 nA conversion picks a gain 0.88% off, and the zero-input
+       error reaches 175 pA.
+     - blocks gain_error
+     - The trim procedure subtracts a zero-current conversion from the known
+       one, and the gain error is taken the same way.
+     - trim (trim_zero_mv), chain (v_zero_mv); mismatch runs of trim and
+       chain are not made yet
+   * - 11
+     - 1 nF electrode: after a step of current the double layer takes
+       several cycles to settle, so a result after one discarded cycle is
+       about 0.7% low.
+     - blocks gain_error with 1 nF
+     - The trim procedure holds every current for four cycles with 1 nF and
+       reads the last. The electrode starts from power-down, where SW_XS
+       holds we on vref, and no bench presets C_dl for the trim.
+     - trim at cel = 1n
+   * - 12
+     - ss, 1.62 V, 0 C: an auxiliary pair on one 2 uA tail needs 0.6 V of
+       overdrive and leaves no headroom for az up to 0.92 V.
+     - blocks offset at ss_cold
+     - See the OTA section of the datasheet for the auxiliary pair as built.
+     - offset at ss_cold (az_out_v)

@@ -1,0 +1,67 @@
+* ============================================================================
+* shbuf.spice   flip-around sample-and-hold buffer for V1 - V0
+* ============================================================================
+
+.subckt shbuf vdd vss in vref vcm vbp clk pd pre s0 s1 hold outp outn nbias
++ pbias
+
+* ----------------------------------------------------------------------------
+* Phases
+* ----------------------------------------------------------------------------
+
+* CMFB clock
+xnclk  vdd vss clk pd ph1 ph1b ph2 ph2b nonoverlap
+
+* The hold edge gets its own nonoverlap cell, so the buffer-side plates leave
+* vbp before the integrator-side plates reach the outputs, and the outputs are
+* released before the plates return to vbp.
+xnhold vdd vss hold pd flip flipb samp sampb nonoverlap
+
+* ----------------------------------------------------------------------------
+* Hold capacitors and switches
+* ----------------------------------------------------------------------------
+
+* integrator side
+xpre0  vdd vss a0 vref pre tgate
+xpre1  vdd vss a1 vref pre tgate
+xs0    vdd vss in a0 s0 tgate_ci
+xs1    vdd vss in a1 s1 tgate_ci
+
+* C_H0 and C_H1, top plates on the fd_ota inputs
+xch0   inp a0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xch1   inn a1 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+
+* flip-around in hold
+xf0    vdd vss a0 outn flip tgate
+xf1    vdd vss a1 outp flip tgate
+
+* buffer side on vbp, outputs shorted, while hold is low
+xb0    vdd vss inp vbp samp tgate_ci
+xb1    vdd vss inn vbp samp tgate_ci
+xsh    vdd vss outp outn samp tgate
+
+* ----------------------------------------------------------------------------
+* Amplifier and common-mode feedback
+* ----------------------------------------------------------------------------
+
+xota   vdd vss inp inn outp outn cmc cmref nbias pbias fd_ota
+xcmfb  vdd vss outp outn vcm cmref cmc ph1 ph1b ph2 ph2b sc_cmfb
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+cw_in    in     vss  10f
+cw_a0    a0     vss  8f
+cw_a1    a1     vss  8f
+cw_inp   inp    vss  4f
+cw_inn   inn    vss  4f
+cw_outp  outp   vss  10f
+cw_outn  outn   vss  10f
+cw_vbp   vbp    vss  10f
+cw_ph1   ph1    vss  5f
+cw_ph2   ph2    vss  5f
+cw_flip  flip   vss  3f
+cw_samp  samp   vss  5f
+
+.ends shbuf

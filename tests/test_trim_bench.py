@@ -1,0 +1,83 @@
+# ============================================================================
+# test_trim_bench.py   trim procedure against a stand-in simulator
+# ============================================================================
+
+import os
+import re
+import stat
+import sys
+
+import pytest
+
+from ammeter import conversions, trim_bench
+
+# A stand-in for ngspice: a readout whose capacitors are all 8% high and
+# whose buffer adds 3 mV, read from the deck's own parameters and currents.
+FAKE = r'''#!PYTHON
+import re, sys
+deck = open(sys.argv[-1]).read()
+code = int(re.search(r"\.param trim\s+=\s+(\d+)", deck).group(1))
+feedback = (4.04 + 0.03 * code) * 1.08
+for current in re.findall(r'echo "conversion (\S+) ', deck):
+    volts = float(current) * 1e-9 * 100e-6 / (feedback * 1e-12) + 0.003
+    print(f"conversion {current} {volts:.9e}")
+'''
+
+
+@pytest.fixture
+def simulator(tmp_path, monkeypatch):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(FAKE.replace("PYTHON", sys.executable))
+    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    return tmp_path
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_staircase_steps_inside_autozero():
+    text = conversions.staircase([0.0, 20.0, -20.0], 2)
+    # each new current starts at tick 5 of cycles 3 and 5, 15.25 + 300 + 5 us
+    assert "320.25u 0.0n 320.35u 20.0n" in text
+    assert "620.25u 20.0n 620.35u -20.0n" in text
+
+
+def test_trim_recovers_eight_percent(simulator, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    values = figures(capsys.readouterr().out)
+    # 5.00 pF / 1.08 is 4.63 pF, code 19.6
+    assert values["trim_code"] == 20
+    assert values["untrimmed_error_pct"] == pytest.approx(100 * (1 / 1.08 - 1) * -1, rel=1e-3)
+    assert values["gain_error_pct"] < 0.35
+    assert values["trim_zero_mv"] == pytest.approx(3.0)
+
+
+def test_one_nanofarad_holds_each_current_longer(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "1n")
+    assert trim_bench.main() == 0
+    deck = (simulator / "check.sp").read_text()
+    assert "rise=12" in deck and "rise=8" in deck and "rise=4" in deck
+
+
+def test_unknown_electrode_fails(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "5n")
+    assert trim_bench.main() == 1
+
+
+def test_simulator_failure_fails(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    (simulator / "bin" / "ngspice").write_text("#!/bin/sh\nexit 3\n")
+    assert trim_bench.main() == 1
+
+
+def test_missing_conversion_fails(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    (simulator / "bin" / "ngspice").write_text("#!/bin/sh\necho 'conversion 0.0 0.001'\n")
+    assert trim_bench.main() == 1

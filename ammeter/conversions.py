@@ -30,10 +30,10 @@ def deck_text(header, netlist, cel, code, currents_na, repeats):
     cycles = len(currents_na) * repeats
     stop_us = FIRST_TICK_US + CYCLE_US * cycles + 5.0
     fixture = (ROOT / "benches" / "fixture.spice").read_text().replace("$ROOT", str(ROOT))
-    reads = "\n".join(
+    reads = "let vdiff = v(outp) - v(outn)\n" + "\n".join(
         f"meas tran t_valid{index} when v(valid)=0.9 rise={(index + 1) * repeats}\n"
         f"let t_read{index} = t_valid{index} + 0.7e-6\n"
-        f"meas tran out{index} find v(outp,outn) at=$&t_read{index}\n"
+        f"meas tran out{index} find vdiff at=$&t_read{index}\n"
         f'echo "conversion {current} $&out{index}"'
         for index, current in enumerate(currents_na)
     )
@@ -47,7 +47,11 @@ def deck_text(header, netlist, cel, code, currents_na, repeats):
 isig we el pwl({staircase(currents_na, repeats)})
 .control
 save v(outp) v(outn) v(valid)
-tran 20n {stop_us}u
+* ngspice cuts trtol to 1 when XSPICE devices are present, which more than
+* doubles the run time. At 5, V1 - V0 moved by less than 0.05 mV against 3.
+* At 7, rejected steps sent the Icarus shim back in time at ff_hot.
+set xtrtol=5
+tran 0.2u {stop_us}u
 {reads}
 .endc
 .end
@@ -70,6 +74,8 @@ def run(folder, name, cel, code, currents_na, repeats):
         )
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    if "time reversal" in log.read_text(errors="replace"):
+        raise RuntimeError(f"{log}: the co-simulated sequencer was sent back in time")
 
     rows = read_tagged(log, "conversion", 2)
     if len(rows) != len(currents_na):

@@ -30,6 +30,26 @@ def pick_code(gain_mohm, code, target_mohm=TARGET_MOHM):
     return chosen, ideal
 
 
+def refine_code(first, second, target_mohm=TARGET_MOHM):
+    """Code from gains measured at two codes, each a (code, gain_mohm) pair.
+
+    C_F is linear in the code, so 1/gain is too. Two codes give the fixed
+    part and the step as built, which the kit moves by different amounts
+    because its MIM corners shift area and edge together.
+    """
+    (code_a, gain_a), (code_b, gain_b) = first, second
+    if not gain_a > 0 or not gain_b > 0 or not target_mohm > 0:
+        raise ValueError("gains must be positive")
+    if code_a == code_b:
+        raise ValueError("the two codes must differ")
+    step = (1.0 / gain_b - 1.0 / gain_a) / (code_b - code_a)
+    if not step > 0:
+        raise ValueError("the gain must fall as the code rises")
+    ideal = code_a + (1.0 / target_mohm - 1.0 / gain_a) / step
+    chosen = min(CODES - 1, max(0, round(ideal)))
+    return chosen, ideal
+
+
 def gain_mohm(output_v, zero_v, current_na):
     """Transimpedance from one conversion less a zero-current one."""
     if current_na == 0:

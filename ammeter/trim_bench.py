@@ -21,19 +21,24 @@ def main():
         print(f"trim: unknown electrode {cel!r}", file=sys.stderr)
         return 1
     repeats = REPEATS[cel]
-    currents = [0.0, KNOWN_NA, -KNOWN_NA]
 
     try:
-        # search at the nominal code
-        search = conversions.run(folder, "search", cel, 32, currents, repeats)
+        # search at the nominal code, from the known current and a zero
+        search = conversions.run(folder, "search", cel, 32, [0.0, KNOWN_NA], repeats)
         gain = trim.gain_mohm(search[KNOWN_NA], search[0.0], KNOWN_NA)
-        code, ideal = trim.pick_code(gain, 32)
-        untrimmed = trim.gain_error_pct(
-            [(KNOWN_NA, search[KNOWN_NA]), (-KNOWN_NA, search[-KNOWN_NA])], search[0.0]
-        )
+        first, ideal = trim.pick_code(gain, 32)
+        untrimmed = trim.gain_error_pct([(KNOWN_NA, search[KNOWN_NA])], search[0.0])
 
-        # check at the chosen code
-        check = conversions.run(folder, "check", cel, code, currents, repeats)
+        # The drawn law misses by up to two codes at the cap corners, so a
+        # second search at its code measures the step as built.
+        code = first
+        if first != 32:
+            again = conversions.run(folder, "refine", cel, first, [0.0, KNOWN_NA], repeats)
+            refined = trim.gain_mohm(again[KNOWN_NA], again[0.0], KNOWN_NA)
+            code, ideal = trim.refine_code((32, gain), (first, refined))
+
+        # check at the chosen code across full scale
+        check = conversions.run(folder, "check", cel, code, [0.0, KNOWN_NA, -KNOWN_NA], repeats)
         trimmed = trim.gain_error_pct(
             [(KNOWN_NA, check[KNOWN_NA]), (-KNOWN_NA, check[-KNOWN_NA])], check[0.0]
         )
@@ -43,6 +48,7 @@ def main():
 
     print(f"untrimmed_gain_mohm = {gain:.5f}")
     print(f"untrimmed_error_pct = {abs(untrimmed):.5f}")
+    print(f"trim_code_first = {first}")
     print(f"trim_code = {code}")
     print(f"trim_code_ideal = {ideal:.3f}")
     print(f"trim_zero_mv = {check[0.0] * 1e3:.4f}")

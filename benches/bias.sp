@@ -91,6 +91,16 @@ let tlast_n = vecmax(time*out_n)
 let tlast_p = vecmax(time*out_p)
 let settle  = (max(tlast_n, tlast_p) - 10.0025e-6)*1e6
 
+* vbp settling, 1 mV band about its level before the plate ramp at 30 us
+let vbp1    = v(vbp1)
+let before  = time lt 29.9e-6
+let late    = (time gt 29.8e-6) & before
+let vbpref  = mean(vbp1*late)/mean(late)
+let out_v   = (abs(vbp1 - vbpref) gt 1e-3)*before
+let vsettle = (vecmax(time*out_v) - 10.0025e-6)*1e6
+let early   = (time gt 19.9e-6) & (time lt 20e-6)
+let vdrift  = (vbpref - mean(vbp1*early)/mean(early))*1e6
+
 * supply ramp against enable
 let ramp_n = -i(vmn2)[n-1]/fin_n
 let ramp_p = i(vmp2)[n-1]/fin_p
@@ -117,6 +127,8 @@ echo "idd_bias_ua = $&idd"
 echo "ipd_bias_ua = $&ipd"
 echo "vaz = $&vazf"
 echo "vbp = $&vbpf"
+echo "vbp_settle_us = $&vsettle"
+echo "vbp_drift_uv = $&vdrift"
 .endc
 
 .end

@@ -1,15 +1,36 @@
-buffer: hold buffer at +20 nA then -20 nA, common mode and error at end of hold
+buffer: hold buffer at +20 nA then -20 nA, output common mode and held V1 - V0
 * ============================================================================
 * buffer.sp   sample-and-hold buffer over two conversions
 * ============================================================================
 
 .include $ROOT/spice/shbuf.spice
 
+* Local tick k starts 20 ns after the clock edge at k + 0.25 us, where the
+* sequencer would move its outputs. A conversion whose pre tick is b has s0
+* and s1 closed from b + 1, s0 open at b + 5 (tick 43), s1 open at b + 25 and
+* hold from b + 26 for 44 ticks (ticks 144 to 37). The integrate window is cut
+* from 100 ticks to 20 to hold the bench to one minute, because the buffer
+* only tracks during it. Conversions start at b = 1 and b = 71.
+.param tk0 = 0.27u
+.param b1  = 1
+.param b2  = 71
+
+* The result is read where the chain reads it, 0.7 us after valid rises at
+* tick 149, five ticks after hold. The settled value is read at the same
+* clock phase in the last tick of hold, because the CMFB kicks the outputs
+* once per clock.
+.csparam read1 = {tk0+(b1+31)*1u+0.7u}
+.csparam read2 = {tk0+(b2+31)*1u+0.7u}
+.csparam last1 = {tk0+(b1+69)*1u+0.7u}
+.csparam last2 = {tk0+(b2+69)*1u+0.7u}
+
 * ----------------------------------------------------------------------------
 * Supplies, references, bias
 * ----------------------------------------------------------------------------
 
+* shbuf gets its own supply source, so its current can be read alone
 vdd    vdd    0      {vdd}
+vddb   vddb   0      {vdd}
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 vcm    vcm_s  0      {vdd/2}
@@ -20,85 +41,126 @@ xbias  vdd 0 pd nbias pbias vaz vbp bias
 caz    vaz    0      50f
 
 * ----------------------------------------------------------------------------
-* Integrator output, a ramp over ticks 43 to 143 of each cycle
+* Integrator output through 10 kOhm
 * ----------------------------------------------------------------------------
 
-* The first cycle ramps up by 0.4 V, the second down by 0.4 V. Each ramp is
-* flat for a tick after s1 falls, then resets to vref.
-vin    in_s   0      pwl(0 0.8  43.27u 0.8  143.27u 1.2  144.27u 1.2
-+                        145.27u 0.8  193.27u 0.8  293.27u 0.4
-+                        294.27u 0.4  295.27u 0.8)
-rin    in_s   in     3k
+* The output ramps from tick 41 at the real slope of 20 nA (4 mV per tick),
+* which sets the switch lag at both samples. The middle of the window is
+* crossed nine times faster, so V1 - V0 is 400 mV with 20 ticks. The output
+* stays a tick after s1 opens, then resets to vref.
+.param slope = 0.004
+.param rise  = {0.4 - 10*slope}
+vin    in_s   0      pwl(0 0.8
++  {tk0+(b1+3)*1u}  0.8
++  {tk0+(b1+7)*1u}  {0.8+4*slope}
++  {tk0+(b1+17)*1u} {0.8+4*slope+rise}
++  {tk0+(b1+25)*1u} {0.8+12*slope+rise}
++  {tk0+(b1+27)*1u} {0.8+12*slope+rise}
++  {tk0+(b1+28)*1u} 0.8
++  {tk0+(b2+3)*1u}  0.8
++  {tk0+(b2+7)*1u}  {0.8-4*slope}
++  {tk0+(b2+17)*1u} {0.8-4*slope-rise}
++  {tk0+(b2+25)*1u} {0.8-12*slope-rise}
++  {tk0+(b2+27)*1u} {0.8-12*slope-rise}
++  {tk0+(b2+28)*1u} 0.8)
+rin    in_s   in     10k
 
 * ----------------------------------------------------------------------------
-* Clock and controls through 1 kOhm, 5 ns edges
+* Clock and phase controls through 1 kOhm, 5 ns edges
 * ----------------------------------------------------------------------------
 
-* Controls move 20 ns after a clock edge, as from the sequencer. The bench
-* opens with the plates on vref and the buffer sampling vbp, so the first
-* cycle needs no held conversion before it.
+* The bench opens with the plates on vref and the buffer sampling vbp.
 vclk   clk_s  0      pulse(0 {vdd} 0.25u 5n 5n 495n 1u)
 rclk   clk_s  clk    1k
-vpre   pre_s  0      pwl(0 {vdd}  39.27u {vdd}  39.275u 0
-+                        188.27u 0  188.275u {vdd}  189.27u {vdd}  189.275u 0)
+vpre   pre_s  0      pwl(0 {vdd}
++  {tk0+(b1+1)*1u} {vdd}  {tk0+(b1+1)*1u+5n} 0
++  {tk0+b2*1u}     0      {tk0+b2*1u+5n}     {vdd}
++  {tk0+(b2+1)*1u} {vdd}  {tk0+(b2+1)*1u+5n} 0)
 rpre   pre_s  pre    1k
-vs0    s0_s   0      pwl(0 0  39.27u 0  39.275u {vdd}  43.27u {vdd}  43.275u 0
-+                        189.27u 0  189.275u {vdd}  193.27u {vdd}  193.275u 0)
+vs0    s0_s   0      pwl(0 0
++  {tk0+(b1+1)*1u} 0      {tk0+(b1+1)*1u+5n} {vdd}
++  {tk0+(b1+5)*1u} {vdd}  {tk0+(b1+5)*1u+5n} 0
++  {tk0+(b2+1)*1u} 0      {tk0+(b2+1)*1u+5n} {vdd}
++  {tk0+(b2+5)*1u} {vdd}  {tk0+(b2+5)*1u+5n} 0)
 rs0    s0_s   s0     1k
-vs1    s1_s   0      pwl(0 0  39.27u 0  39.275u {vdd}  143.27u {vdd}  143.275u 0
-+                        189.27u 0  189.275u {vdd}  293.27u {vdd}  293.275u 0)
+vs1    s1_s   0      pwl(0 0
++  {tk0+(b1+1)*1u}  0      {tk0+(b1+1)*1u+5n}  {vdd}
++  {tk0+(b1+25)*1u} {vdd}  {tk0+(b1+25)*1u+5n} 0
++  {tk0+(b2+1)*1u}  0      {tk0+(b2+1)*1u+5n}  {vdd}
++  {tk0+(b2+25)*1u} {vdd}  {tk0+(b2+25)*1u+5n} 0)
 rs1    s1_s   s1     1k
-vhold  hold_s 0      pwl(0 0  144.27u 0  144.275u {vdd}  188.27u {vdd}
-+                        188.275u 0  294.27u 0  294.275u {vdd})
+vhold  hold_s 0      pwl(0 0
++  {tk0+(b1+26)*1u} 0      {tk0+(b1+26)*1u+5n} {vdd}
++  {tk0+(b1+70)*1u} {vdd}  {tk0+(b1+70)*1u+5n} 0
++  {tk0+(b2+26)*1u} 0      {tk0+(b2+26)*1u+5n} {vdd}
++  {tk0+(b2+70)*1u} {vdd}  {tk0+(b2+70)*1u+5n} 0)
 rhold  hold_s hold   1k
 
 * ----------------------------------------------------------------------------
 * Buffer and next stage
 * ----------------------------------------------------------------------------
 
-xbuf   vdd 0 in vref vcm vbp clk pd pre s0 s1 hold outp outn nbias pbias shbuf
+xbuf   vddb 0 in vref vcm vbp clk pd pre s0 s1 hold outp outn nbias pbias shbuf
 cnp    outp   0      2p
 cnn    outn   0      2p
 
-.save v(outp) v(outn) v(vcm) v(xbuf.inp) v(xbuf.inn) v(in) v(vbp)
-
 .control
-tran 10n 338.5u
+save outp outn vcm xbuf.inp xbuf.inn vddb#branch
+tran 100n 141.5u
 
-* last tick of each hold, ideal V1 - V0 of +0.4 V and -0.4 V
-let ocm = (v(outp) + v(outn))/2 - v(vcm)
-let odiff = v(outp) - v(outn)
-let icm = (v(xbuf.inp) + v(xbuf.inn))/2
-meas tran cm1 avg ocm from=187.3u to=188.25u
-meas tran cm2 avg ocm from=337.3u to=338.25u
-meas tran dd1 avg odiff from=187.3u to=188.25u
-meas tran dd2 avg odiff from=337.3u to=338.25u
-meas tran ic1 avg icm from=187.3u to=188.25u
-meas tran ic2 avg icm from=337.3u to=338.25u
+let ocm  = (v(outp) + v(outn))/2 - v(vcm)
+let odif = v(outp) - v(outn)
+let icm  = (v(xbuf.inp) + v(xbuf.inn))/2
 
-let cmerr = cm1
-if abs(cm2) > abs(cm1)
-  let cmerr = cm2
+* A failed measure keeps this value, and then nothing is printed.
+let cm_p20  = 1e9
+let cm_m20  = 1e9
+let dif_p20 = 1e9
+let dif_m20 = 1e9
+let end_p20 = 1e9
+let end_m20 = 1e9
+let ic_p20  = 1e9
+let ic_m20  = 1e9
+let i_buf   = 1e9
+
+* valid-time read
+meas tran cm_p20  find ocm  at=$&read1
+meas tran cm_m20  find ocm  at=$&read2
+meas tran dif_p20 find odif at=$&read1
+meas tran dif_m20 find odif at=$&read2
+
+* last tick of each hold
+meas tran end_p20 find odif   at=$&last1
+meas tran end_m20 find odif   at=$&last2
+meas tran ic_p20  avg icm     from=70.3u  to=71.25u
+meas tran ic_m20  avg icm     from=140.3u to=141.25u
+meas tran i_buf   avg i(vddb) from=1.25u  to=141.25u
+
+let found = cm_p20 lt 1e8 and cm_m20 lt 1e8 and dif_p20 lt 1e8 and dif_m20 lt 1e8
+let found = found and end_p20 lt 1e8 and end_m20 lt 1e8
+let found = found and ic_p20 lt 1e8 and ic_m20 lt 1e8 and i_buf lt 1e8
+
+* worst common-mode error by magnitude, with its sign
+let cm_error_mv = cm_p20*1e3
+if abs(cm_m20) gt abs(cm_p20)
+  let cm_error_mv = cm_m20*1e3
 end
-let cmerr = cmerr*1e3
-let derr1 = (dd1 - 0.4)*1e3
-let derr2 = (dd2 + 0.4)*1e3
-let derr = derr1
-if abs(derr2) > abs(derr1)
-  let derr = derr2
-end
+let vout_p20_mv  = dif_p20*1e3
+let vout_m20_mv  = dif_m20*1e3
+let settle_p20_mv = (dif_p20 - end_p20)*1e3
+let settle_m20_mv = (dif_m20 - end_m20)*1e3
+let idd_shbuf_ua = -i_buf*1e6
 
-* The -20 nA hold sits highest, nearest the pair's upper limit.
-let icmax = ic1
-if ic2 > ic1
-  let icmax = ic2
+if found
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "hold_cm_p20_v = $&ic_p20"
+  echo "hold_cm_m20_v = $&ic_m20"
+  echo "vout_p20_mv = $&vout_p20_mv"
+  echo "vout_m20_mv = $&vout_m20_mv"
+  echo "settle_p20_mv = $&settle_p20_mv"
+  echo "settle_m20_mv = $&settle_m20_mv"
+  echo "idd_shbuf_ua = $&idd_shbuf_ua"
 end
-
-echo "cm_error_mv = $&cmerr"
-echo "hold_cm_in_v = $&icmax"
-echo "diff_error_mv = $&derr"
-echo "diff_error_pos_mv = $&derr1"
-echo "diff_error_neg_mv = $&derr2"
 .endc
 
 .end

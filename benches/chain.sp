@@ -26,9 +26,10 @@ meas tran t_valid3 when v(valid)=0.9 rise=3
 let t_read1 = t_valid1 + 0.7e-6
 let t_read2 = t_valid2 + 0.7e-6
 let t_read3 = t_valid3 + 0.7e-6
-meas tran out_p20  find v(outp,outn) at=$&t_read1
-meas tran out_m20  find v(outp,outn) at=$&t_read2
-meas tran out_zero find v(outp,outn) at=$&t_read3
+let vdiff    = v(outp) - v(outn)
+meas tran out_p20  find vdiff at=$&t_read1
+meas tran out_m20  find vdiff at=$&t_read2
+meas tran out_zero find vdiff at=$&t_read3
 
 * supply over cycle 2, and in power-down with clk running
 meas tran i_cycle  avg i(vdd) from=165.25u to=315.25u

@@ -28,6 +28,11 @@ rel    we     edl    100k
 cdl    edl    el     {cel}
 cpad   we     0      2p
 
+* The macro sits in power-down before en rises, with SW_XS holding we on
+* vref. The digital outputs are not yet valid in the operating point, so the
+* electrode is started there by hand.
+.ic v(we)=0.8 v(edl)=0.8
+
 * ----------------------------------------------------------------------------
 * Clock and controls through 1 kOhm, 5 ns edges
 * ----------------------------------------------------------------------------

@@ -23,16 +23,23 @@ isig   we     el     pwl(0 0  10u 0  10.1u 0
 
 .control
 save v(outp) v(outn) v(valid)
-tran 20n 1370u
 
-compose currents values 0 20 -15 6 -20 11 -4 15 -9
+* ngspice cuts trtol to 1 when XSPICE devices are present, which more than
+* doubles the run time. At 5, V1 - V0 moved by less than 0.05 mV against 3.
+* At 7, rejected steps sent the Icarus shim back in time at ff_hot.
+set xtrtol=5
+tran 0.2u 1370u
+let vdiff = v(outp) - v(outn)
+
+* negative values in parentheses, or compose reads "20 -15" as a difference
+compose currents values 0 20 (-15) 6 (-20) 11 (-4) 15 (-9)
 let cycle = 1
 while cycle <= 9
   let t_valid = -1
   meas tran t_valid when v(valid)=0.9 rise=$&cycle
   if t_valid > 0
     let t_read = t_valid + 0.7e-6
-    meas tran out find v(outp,outn) at=$&t_read
+    meas tran out find vdiff at=$&t_read
     let current = currents[cycle - 1]
     echo "inl_point $&current $&out"
   end

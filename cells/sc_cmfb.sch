@@ -23,11 +23,12 @@ C {lab_pin.sym} 40 -570 0 0 {name=l2 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -600 0 0 {name=C2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 -630 0 0 {name=l3 lab=cmc}
 C {lab_pin.sym} 240 -570 0 0 {name=l4 lab=outn}
-T {switched capacitors: 100 fF, a third of the error per clock} 0 -500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -400 0 0 {name=C3 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+T {switched capacitors: 25 fF, a ninth of the error per clock} 0 -500 0 0 0.25 0.25 {}
+T {(each loads its output like 1/(f Cs) = 40 MOhm, so a larger one costs hold gain)} 0 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -400 0 0 {name=C3 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -430 0 0 {name=l5 lab=sbp}
 C {lab_pin.sym} 40 -370 0 0 {name=l6 lab=stp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -400 0 0 {name=C4 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -400 0 0 {name=C4 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 -430 0 0 {name=l7 lab=sbn}
 C {lab_pin.sym} 240 -370 0 0 {name=l8 lab=stn}
 T {phase 1: charge Cs to vcm - cmref} 500 -700 0 0 0.25 0.25 {}

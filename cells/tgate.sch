@@ -5,20 +5,21 @@ V {}
 S {}
 E {}
 T {tgate.sch   transmission gate with own enable inverter} -320 -320 0 0 0.4 0.4 {}
-T {switch pair: minimum L, 1:2 for equal on-conductance near mid-rail} -80 -200 0 0 0.25 0.25 {}
-T {enable inverter: minimum size, drives 3 fF of gate} 220 -200 0 0 0.25 0.25 {}
+T {low-Vt pair, 1:2 as in tgate_ci, below 12 kOhm from 0.3 V to 1.3 V at ss, 1.62 V, 0 C.} -80 -220 0 0 0.25 0.25 {}
+T {pre must charge 4 pF to vref within one tick, which a standard pair misses there.} -80 -200 0 0 0.25 0.25 {}
+T {enable inverter: minimum size, drives about 6 fF of gate} 220 -200 0 0 0.25 0.25 {}
 T {estimated wire loads} -80 140 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -230 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -200 0 0 {name=p3 lab=a}
 C {iopin.sym} -300 -170 0 0 {name=p4 lab=b}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=en}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=a}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 40 0 0 {name=M2 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=a}
 C {lab_pin.sym} -20 40 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 20 10 0 1 {name=l7 lab=b}

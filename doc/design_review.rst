@@ -36,7 +36,7 @@ gives the case, its severity, the fix and the run or test that covers it.
      - blocks inl at ss_cold
      - Buffer-side plates sample vbp (about 1.0 V), so the hold common mode
        spans vcm to vcm + 0.4 V.
-     - buffer (prints hold_cm_in_v at +-20 nA)
+     - buffer (prints hold_cm_p20_v and hold_cm_m20_v)
    * - 3
      - ss_cold, code 63: autozero restarted from the whole 60 V_os and 11
        ticks left 67 uV, about 115 uV in total, and codes 0 and 63 differed
@@ -123,5 +123,10 @@ with what was done about it.
      - ss, 1.62 V, 0 C: an auxiliary pair on one 2 uA tail needs 0.6 V of
        overdrive and leaves no headroom for az up to 0.92 V.
      - blocks offset at ss_cold
-     - See the OTA section of the datasheet for the auxiliary pair as built.
-     - offset at ss_cold (az_out_v)
+     - Each auxiliary device has its own 1 uA tail, the low-Vt pair runs at
+       small overdrive, and a res_high_po between the two sources sets
+       gm_main/gm_aux to 60.6 at tt and 57.4 at ss_cold. A DC sweep of az
+       from 0.31 V to 0.91 V at ss, 1.62 V, 0 C moved the correction
+       linearly from +5.13 mV to -5.16 mV, compressed by 6% at the ends.
+     - offset at ss_cold (az_out_v); the DC sweep was run once outside CI
+       and is not a row

@@ -10,7 +10,10 @@
 * ----------------------------------------------------------------------------
 
 * CMFB clock
-xnclk  vdd vss clk pd ph1 ph1b ph2 ph2b nonoverlap
+* The sense phase (ph2) starts on the rising clock edge. Its charge sharing
+* kicks the outputs apart by about 2 mV, and the rising edge leaves the loop
+* 0.7 us to recover before the result is read after valid rises.
+xnclk  vdd vss clk pd ph2 ph2b ph1 ph1b nonoverlap
 
 * The hold edge gets its own nonoverlap cell, so the buffer-side plates leave
 * vbp before the integrator-side plates reach the outputs, and the outputs are

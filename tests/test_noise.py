@@ -80,14 +80,23 @@ def test_bad_input_fails(freq, density, period):
 from ammeter import noise_post  # noqa: E402
 
 
-def write_case(folder, integrator_density, buffer_density, ohms=1 / (2 * math.pi * 1e3 * 5e-12)):
+def write_case(
+    folder, integrator_density, buffer_density, ohms=1 / (2 * math.pi * 1e3 * 5e-12), sampled=((1e-12, 1e6),)
+):
     with open(folder / "noise_integrator.txt", "w") as table:
         for f in GRID:
             table.write(f" {f:.6e}  {math.sqrt(integrator_density(f)):.6e}\n")
     with open(folder / "noise_buffer.txt", "w") as table:
         for f in GRID:
             table.write(f" {f:.6e}  {math.sqrt(buffer_density(f)):.6e}\n")
-    (folder / "run.log").write_text(f"noise_transfer 1000 {ohms:.6e}\n")
+    lines = [f"noise_transfer 1000 {ohms:.6e}"]
+    lines += [f"noise_sampled {capacitance:.6e} {ratio}" for capacitance, ratio in sampled]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(autouse=True)
+def room_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
 
 
 def test_post_refers_integrator_noise_to_the_input(tmp_path, monkeypatch, capsys):
@@ -121,4 +130,35 @@ def test_post_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
     assert noise_post.main() == 1
     write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
     (tmp_path / "run.log").write_text("noise_transfer 1000 -5\n")
+    assert noise_post.main() == 1
+
+
+def test_post_adds_sampled_ktc_by_its_ratio(tmp_path):
+    # two 4 pF holds at 300.15 K: 45.5 uV, 2.28 pA at 20 MOhm; 0.5 pF over 60 adds 0.08 pA
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(4e-12, 1), (4e-12, 1), (0.5e-12, 60)])
+    total, parts, _ = noise_post.input_referred(str(tmp_path))
+    holds = 2 * 1.380649e-23 * 300.15 / 4e-12
+    offset = 1.380649e-23 * 300.15 / 0.5e-12 / 3600
+    assert parts["sampled"] == pytest.approx(math.sqrt(holds + offset) / 20e6, rel=1e-3)
+    assert total == pytest.approx(2.28e-12, rel=0.01)
+
+
+def test_post_ratio_divides_not_multiplies(tmp_path):
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(0.5e-12, 60)])
+    small, _, _ = noise_post.input_referred(str(tmp_path))
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(0.5e-12, 1)])
+    large, _, _ = noise_post.input_referred(str(tmp_path))
+    assert large / small == pytest.approx(60.0, rel=1e-6)
+
+
+def test_post_fails_without_temperature_or_sampled_lines(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, sampled=())
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, sampled=[(4e-12, 1)])
+    assert noise_post.main() == 0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert noise_post.main() == 1
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, sampled=[(-4e-12, 1)])
     assert noise_post.main() == 1

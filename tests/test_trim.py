@@ -52,3 +52,31 @@ def test_bad_input_fails():
         trim.gain_mohm(0.4, 0.0, 0.0)
     with pytest.raises(ValueError):
         trim.gain_error_pct([], 0.0)
+
+
+# Drawn law of the trim and a cap-high one: fixed part +12%, units +17%
+def high_corner_gain(code):
+    return 100.0 / (4.04 * 1.12 + 0.03 * 1.17 * code)
+
+
+def test_refine_finds_the_code_that_the_law_misses():
+    first, _ = trim.pick_code(high_corner_gain(32), 32)
+    code, ideal = trim.refine_code((32, high_corner_gain(32)), (first, high_corner_gain(first)))
+    # 5.00 pF needs (5.00 - 4.525) / 0.0351 = 13.5 units
+    assert ideal == pytest.approx((5.0 - 4.04 * 1.12) / (0.03 * 1.17), abs=1e-6)
+    assert first != code
+
+
+def test_refine_in_both_orders():
+    a = (32, high_corner_gain(32))
+    b = (10, high_corner_gain(10))
+    assert trim.refine_code(a, b) == trim.refine_code(b, a)
+
+
+def test_refine_rejects_bad_pairs():
+    with pytest.raises(ValueError):
+        trim.refine_code((32, 20.0), (32, 19.0))
+    with pytest.raises(ValueError):
+        trim.refine_code((32, 20.0), (20, 19.0))
+    with pytest.raises(ValueError):
+        trim.refine_code((32, -20.0), (20, 21.0))

@@ -81,3 +81,42 @@ def test_missing_conversion_fails(simulator, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CEL", "20p")
     (simulator / "bin" / "ngspice").write_text("#!/bin/sh\necho 'conversion 0.0 0.001'\n")
     assert trim_bench.main() == 1
+
+
+def test_search_uses_one_known_current_and_check_both_signs(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    search = re.findall(r'echo "conversion (\S+) ', (simulator / "search.sp").read_text())
+    check = re.findall(r'echo "conversion (\S+) ', (simulator / "check.sp").read_text())
+    assert [float(value) for value in search] == [0.0, 20.0]
+    assert [float(value) for value in check] == [0.0, 20.0, -20.0]
+
+
+def test_untrimmed_gain_comes_from_the_known_current(simulator, monkeypatch, capsys):
+    # capacitors 8% high give 20 MOhm / 1.08; the 3 mV zero is taken out first
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    values = figures(capsys.readouterr().out)
+    assert values["untrimmed_gain_mohm"] == pytest.approx(20.0 / 1.08, rel=1e-4)
+
+
+def test_time_reversal_of_the_sequencer_fails(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    fake = (simulator / "bin" / "ngspice").read_text()
+    fake += 'print("Error: time reversal (4.6e-05->4.5e-05) in Icarus Shim VPI!")\n'
+    (simulator / "bin" / "ngspice").write_text(fake)
+    assert trim_bench.main() == 1
+
+
+def test_second_search_corrects_the_law_at_a_cap_corner(simulator, monkeypatch, capsys):
+    # fixed part 12% high, units 17% high: 5.00 pF lies at code 13.54, the drawn law says 12.88
+    tool = simulator / "bin" / "ngspice"
+    tool.write_text(tool.read_text().replace("(4.04 + 0.03 * code) * 1.08", "4.04 * 1.12 + 0.03 * 1.17 * code"))
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    values = figures(capsys.readouterr().out)
+    assert values["trim_code_first"] == 13
+    assert values["trim_code"] == 14
+    assert values["trim_code_ideal"] == pytest.approx(13.54, abs=0.01)
+    assert (simulator / "refine.sp").is_file()
+    assert abs(values["gain_error_pct"]) < 0.4

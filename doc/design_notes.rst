@@ -1,0 +1,258 @@
+.. ===========================================================================
+.. design_notes.rst   design failures met while building the readout
+.. ===========================================================================
+
+Design notes
+============
+
+1. Failures and fixes
+---------------------
+
+Each failure below was seen in a simulation of the schematic while the
+first cut was built. The note gives what was seen, its cause and the fix.
+
+1.1 OTA gain held at 68 dB to 77 dB
+   The fold nodes saw only 80 kOhm to 170 kOhm, because the L = 1 sinks and
+   the L = 0.5 input pair had a high output conductance at low drain
+   voltage. Longer devices raised the gain only to 77 dB against the 90 dB
+   target. Both NMOS cascodes now have a gain boost, a low-Vt PMOS level
+   shift into a low-Vt NMOS pair, which holds the fold nodes at vfr, about
+   0.19 V set by 1 uA into a res_high_po.
+
+1.2 Booster fold level moved over the corners
+   The first booster set the fold level as an nfet V_GS minus a low-Vt pfet
+   V_SG. That difference moved by 0.11 V over the corners and left the sinks
+   in triode at ss. The booster is now differential and referred to vfr
+   through a replica follower.
+
+1.3 Booster loop peaking
+   The booster loop was underdamped and peaked near the main crossover, so a
+   20 mV change of the fold level moved the phase by 40 degrees. A 0.46 pF
+   MIM capacitor on each cascode gate (CG1, CG2) slows it below the fold
+   pole.
+
+1.4 SW_XS nearly off at 0.8 V at ss_cold
+   A standard transmission gate conducts poorly near 0.8 V at ss and 0 C.
+   The main pair then followed out through C_F during autozero, the
+   autozero loop fell to 5 kHz and the offset after autozero reached
+   -1.2 mV to -1.6 mV. SW_XS is now built from low-Vt devices (n W = 4,
+   p W = 8), which brings the autozero loop to 67 kHz and the offset to a
+   few microvolts.
+
+1.5 Gain figures 3 dB low in private runs
+   Early gain runs outside signoff lacked the kit's ``ngbehavior=hsa``
+   mode, which signoff sets, and read about 3 dB low. Every later figure was
+   taken in that mode.
+
+1.6 Switched-capacitor CMFB loaded the hold buffer
+   Each 100 fF CMFB capacitor switched at 1 MHz loads its output like
+   10 MOhm, which left 0.7 mV across the fd_ota inputs at 400 mV out. The
+   capacitors are now 25 fF (40 MOhm), which leaves 0.2 mV and still removes
+   a ninth of the common-mode error per clock.
+
+1.7 Buffer loop bench injected common mode
+   The n-side injection current lacked its 180 degree phase, so the Tian
+   combination mixed common and differential mode. Both sides are now
+   injected in antiphase.
+
+1.8 Buffer loop bench DC point
+   The loop gain at DC was first read at 10 kHz, 24 dB below its low
+   frequency value. Raising the DC-setting resistors to 1 TOhm then let the
+   off switches' leakage move the operating point. The resistors stay at
+   1 GOhm, the sweep starts at 1 kHz, and the figure is named as the loop
+   gain at 1 kHz.
+
+1.9 Buffer bench over its time budget
+   A whole 100-tick window took 115 s against a budget of 1 minute, set by
+   the clock edges, not the time step. The bench's window is 20 ticks, with
+   the integrator output ramping at the full-scale slope around both
+   sampling instants.
+
+1.10 Comparison operators in ngspice control scripts
+   A ``<`` inside a ``let`` of a control section is read as a redirection.
+   The benches use ``lt``, ``gt`` and ``and``.
+
+1.11 Noise analysis without an operating point
+   The noise analysis of the static integrator gave up with too many
+   iterations, although ``op`` converged by gmin stepping. An ``op`` is now
+   run first to give it a starting point, with every vector saved, because
+   ``.noise`` refuses to run under a restricted ``save``.
+
+1.12 DC paths of the static noise circuits
+   100 GOhm across C_F let switch leakage move the summing node by 80 mV.
+   The noiseless DC paths of the noise bench are 1 GOhm, whose pole near
+   30 Hz lies where the V1 - V0 kernel is below 4e-4.
+1.13 Folding sinks dominated the integrator noise
+   The OTA's W = 128, L = 8 sinks ran in moderate inversion, and the kit
+   gives that device about 1.7 times 2qI of channel noise. They carried 48%
+   of the integrator's kernel-weighted noise, 11.8 pA in all at tt. Each
+   sink is now 16 units of W = 2, L = 2 with a res_high_po of about
+   4.7 kOhm from its source to vss, which divides its noise by
+   (1 + gm R)^2. The integrator part fell to 9.4 pA.
+
+1.14 Resistor sinks
+   Sinks made of res_high_po alone, held at vfr by the booster, let the
+   booster's own input noise through the 12 kOhm fold resistance, raised the
+   integrator noise to 15.6 pA and cut the gain to 67 dB to 84 dB. They were
+   dropped.
+
+1.15 Degenerated long sinks lost phase margin
+   A source resistor under the old W = 128, L = 8 sinks did not lower the
+   noise, because their 4.5 pF of gate capacitance bypassed it at high
+   frequency, and the loop's phase margin fell to 41 degrees at ss_cold. The
+   shorter L = 2 sink fixed both.
+
+1.16 Extra load on the integrator output
+   A 6.4 pF MIM load on out lowered the integrator noise to 6.8 pA, but
+   charging it at the start of reset pushed charge into C_dl and left
+   -50 uV of offset, which the 1 nF electrode would return inside the
+   window. It was removed.
+
+1.17 Mirror with unequal finger widths
+   A pMOS mirror from a W = 4 diode into a single W = 20 finger gave
+   4.07 uA in place of 5 uA, because the two widths fall in different model
+   bins, and the fd_ota's cascode current nearly vanished. Every mirror now
+   uses fingers of the same width as its reference.
+
+1.18 fd_ota replica common mode
+   With 0.25 uA sinks, a 2.4% mismatch between the two-finger tail and the
+   one-finger replica tail moved the sink current by 12%, and the output
+   common mode by 14 mV at ss_cold and ff_hot. The tail is two one-finger
+   devices that match the replica, which leaves 1.3 mV.
+
+1.19 fd_ota operating point at ss_cold
+   Sinks at L = 20 with sources at L = 16 found no operating point at
+   ss_cold. Both are L = 16. The kit's nfet bins stop at L = 20 um.
+
+1.20 Nonoverlap gap
+   L = 2 delay inverters with small MOS loads gave a 5 ns gap. The gap is
+   set by the pull-down of the slow stages, so they are L = 6 with 25 fF
+   MOS loads, which give 19.9 ns at tt, 26.1 ns at ss_cold and 16.9 ns at
+   ff_hot.
+
+1.21 Slow edges into the phase drivers
+   Fed from a long-L stage, the drivers gave 1.7 ns edges with crowbar
+   current. A squaring inverter at L = 0.5 follows each slow stage.
+
+1.22 Nonoverlap leakage in power-down
+   With L = 0.15 logic the cell leaked 0.16 uA at ff, 1.98 V, 70 C, and
+   shbuf holds two. Logic at L = 0.25, squaring inverters at L = 0.5 and
+   drivers of W 0.5/1 at L = 0.25 leave 0.13 nA.
+
+1.23 Trim switches near 0.8 V at low supply
+   Switches of tgate size on every bit are nearly off near 0.8 V at ss,
+   1.62 V and 0 C, so code 63 saw about 37 kOhm in series (80 ns). The
+   switch width now scales with the branch weight, NMOS up to W = 8 and
+   PMOS up to 16, which leaves about 3.5 kOhm (7.7 ns).
+
+1.24 Noise of vbp
+   The hold plates' buffer side sits on vbp while V0 and V1 are taken, so
+   V1 - V0 carries vbp(t1) - vbp(t0). The noise bench first probed out
+   alone and missed it. Probed against vbp, the integrator part read
+   20.0 pA at tt, mostly flicker of the bias cell's vg branch.
+
+1.25 Filtering vg alone left vbp noisy
+   With the follower's gate filtered, vbp still carried 137 uV, because the
+   core's noise reached it through the MO1 and MO2 pbias mirror that fed
+   the follower. The follower is loaded by a res_high_po (RO) with a
+   power-down switch instead.
+
+1.26 MK resized without its current
+   MK at W = 8, L = 4 carried 2 uA, starved MT and pulled vaz down to
+   0.40 V. It is W = 16, L = 4 with a 65 kOhm source resistor (RK), which
+   gives 0.93 uA and cuts the share of MN1's noise that it copies by 2.4.
+
+1.27 Wake-up bypass of the vbp filter
+   The 25 MOhm, 5 pF filter needs a bypass after enable. A first timer of
+   fixed current ended the bypass 3 us after enable at tt, and 11 us at
+   ss_cold, with vg not yet settled, so vbp crept back with a 150 us time
+   constant. The timer is now a unit nbias device discharging 8 pF, so it
+   scales with the bias current as the filter's charging does. A single
+   switch across the whole chain left 2.5 mV of droop from the chain's own
+   capacitance, so each of the four segments has its own switch.
+
+1.28 Source boost of the vbp follower
+   A boost device on pbias, switched off by the wake-up timer, kicked pbias
+   as it turned off and moved the bias settling from 0.56 us to 5 us. It was
+   removed.
+
+1.29 Switches near mid-rail at ss_cold
+   A 1:2 transmission gate of standard devices peaks at about 200 kOhm near
+   0.86 V at ss, 1.62 V and 0 C. V0 lagged the integrator output on 4 pF,
+   and the buffer bench read 401.5 mV and -405.7 mV. tgate and tgate_ci
+   use low-Vt devices (pfet at L = 0.35, the kit's least), whose worst case
+   is 11.5 kOhm and which give 400.2 mV and -400.9 mV.
+
+1.30 Hold droop hidden by gmin
+   ngspice's default gmin of 1 pS across junctions showed 20 uV to 100 uV of
+   droop on 4 pF over 100 us at ff_hot. With gmin at 1e-15 the droop is
+   about 6 uV, set by the low-Vt pfet's well junction.
+
+1.31 Electrode's initial state in the benches
+   In ngspice's operating point the sequencer's bridge outputs are still
+   low, so we floated to 0.9 V and the 1 nF electrode started 0.1 V away
+   from its power-down state. Its 100 us recovery read -386 mV in a
+   zero-current conversion 600 us later. The fixture starts we and C_dl at
+   the power-down state, with we on vref.
+
+1.32 Hold buffer slewed past valid
+   Cut to 0.25 uA sinks and 1.25 uA sources for noise, the fd_ota slewed
+   its 6 pF outputs at 0.04 V/us. In slew the starved input device left
+   saturation and both outputs moved at the sink current, so at -20 nA the
+   whole readout read -382.7 mV at tt and -249.6 mV at ss_cold, 0.7 us after
+   valid. The buffer bench had read at the end of hold and missed it. It
+   now reads where the chain does, and the fd_ota's sources carry 1.5 uA and
+   its sinks 0.5 uA, which leaves at most 0.09 mV between the valid-time
+   read and the settled value at every corner.
+
+1.33 CMFB kick before the read
+   Each connection of the switched-capacitor CMFB pushes the outputs
+   1.8 mV apart for about 0.25 us. It fell on the falling clock edge, 0.22 us
+   before the read, and left the result 0.5 mV low. The CMFB's phases are
+   swapped so that the kick comes on the rising edge, 0.7 us before the
+   read.
+
+1.34 Fold cascodes starved by mismatch
+   The OTA's NMOS cascodes carry what is left of the sink current after the
+   input and auxiliary pairs take theirs, about 2.2 uA with a sigma of
+   0.78 uA over 40 samples at tt, and both sinks copied one pbias unit. In
+   one sample of the offset bench that unit drew -3.4 sigma, the cascodes
+   were cut off, the boosters sat at their low rail and autozero settled on
+   an amplifier with no output current. It recovered only 6 us into the
+   reset and left -100 uV at tt and -1.2 mV at ss_cold. The sink reference
+   is now four pbias units into four sink units, and the sinks are 17 units
+   in place of 16. The least cascode current over 40 samples is 1.1 uA at
+   ss_cold, and the open-loop gain lost 1 dB to 3 dB.
+
+1.35 Offset read early in the reset
+   The offset bench first read we - vref 2 us to 6 us into the reset, where
+   the sample of 1.34 still moved. The reset lasts ten ticks before the
+   integrator integrates, so the bench now reads over its last three ticks.
+
+1.36 Time reversal of the co-simulated sequencer
+   ngspice cuts trtol to 1 when XSPICE devices are present. The chain ran
+   2.3 times faster with trtol 7 and read V1 - V0 within 0.03 mV, but its
+   mean supply current moved by 4%, and at ff_hot rejected steps sent the
+   Icarus shim back in time in the inl and trim runs. The chain keeps
+   trtol 1. The inl and trim runs use 5, where V1 - V0 moved by less than
+   0.05 mV against 3 and no reversal was seen, and the trim procedure fails
+   on any reversal.
+
+1.37 Drawn trim law at the cap corners
+   The trim procedure took the fixed capacitor and the trim units to move
+   alike. The kit's MIM model shifts its area and edge terms together, so
+   at ss_cold the 30 fF units moved by more than the 4.04 pF part, the law
+   picked code 12 where 14 was needed, and the gain after trim read +0.59% at
+   +20 nA. When the law moves the code, the procedure now measures the
+   known current again at that code and takes the step as built from the
+   two points.
+
+2. Bench run times
+------------------
+
+The times below are the wall-clock time of one run of each bench at the
+typical corner, single-threaded, with the whole readout on transistors where
+the bench needs it. They were taken with ``signoff sim`` while other
+simulations shared the machine, so they are upper figures.
+
+TIMES_TABLE

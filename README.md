@@ -1,0 +1,52 @@
+# dividedtime-ammeter
+
+dividedtime-ammeter is an amperometric readout macro for a wearable electrochemical-sensing chip, on SKY130 at 1.8 V (1.62 V to 1.98 V, 0 °C to 70 °C). Every 150 µs it integrates the working-electrode current for exactly 100 µs on a MIM feedback capacitor of 5.00 pF and presents V1 − V0, the difference of the integrator output at the two ends of the window, on a differential output about vcm. Full scale is ±20 nA, which gives ±400 mV through 20.0 MΩ.
+
+The integrator's folded-cascode OTA is autozeroed once per cycle through an auxiliary input pair about 60 times weaker than the main pair. The auxiliary pair holds the offset on a 0.5 pF C_OFF and injects a correcting current into the folding node, so the sampled kT/C of C_OFF reaches the input divided by 60. Taking V1 − V0 removes the reset kT/C, the reset pedestal and low-frequency noise. A fully differential folded-cascode buffer flips the two hold capacitors around itself. A constant-gm bias with start-up and power-down feeds both amplifiers, and a SystemVerilog sequencer clocked at 1 MHz drives every switch.
+
+```
+ en, rst_n, clk ─► sequencer ─► pd azi azs rst pre s0 s1 hold valid
+                                 │
+ ┌────────────────────────── readout ──────────────────────────────────┐
+ │ bias ─► ota, fd_ota, vaz, vbp                                        │
+ │          ┌── C_F0 4.04 pF ∥ trim_array (6 bits, 30 fF to 960 fF) ──┐ │
+ │ we ──────┼── SW_RST (rst) ──────────────────────────────────────────┤ │
+ │          ├─ SW_XS (azi) ─ vref     ota(−)   out ──┬─ s0 ─ C_H0 ─┐   │
+ │ vref ────┴─────────────────────►   ota(+)         └─ s1 ─ C_H1 ─┤   │
+ │             SW_AZ (azs) ─ C_OFF ─► ota(aux) ◄─ vaz              │   │
+ │ vcm ──────► sc_cmfb ─► fd_ota (flip-around, plates sampled at vbp) ◄─┘──► outp, outn
+ └──────────────────────────────────────────────────────────────────────┘
+```
+
+## Results
+
+The table below lists the locked rows with the figure of the last run at the typical corner. Every figure comes from the schematic (transistor-level netlists of the xschem cells with estimated wire loads); nothing has been extracted yet. The datasheet, doc/datasheet.rst, gives every corner.
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with XSPICE and its `ivlng` d_cosim shim, xschem, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+
+The main job runs the whole readout at typical (wake-up from power-down, then +20, −20 and 0 nA, then power-down) and prints V1 − V0 of each conversion:
+
+    make chain
+
+The tests run the unit tests of the measurement code, then `signoff run` on every configuration in signoff/:
+
+    make test
+
+## Layout of the repository
+
+The directories of the project are listed below.
+
+| Directory | Contents |
+|---|---|
+| cells | xschem leaf cells, and the Python generators that write four of them from size tables (`make schematics`) |
+| spice | integrator, hold buffer and readout levels in SPICE |
+| rtl | sequencer in SystemVerilog |
+| benches | ngspice testbenches and the sequencer's d_cosim wrapper |
+| ammeter | Python measurement code (trim procedure, INL, noise) |
+| signoff | sign-off configuration, locked limits and the pending list |
+| tests | unit tests, test cases and planted faults |
+| doc | datasheet, design review, design notes |

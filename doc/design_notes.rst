@@ -251,8 +251,32 @@ first cut was built. The note gives what was seen, its cause and the fix.
 ------------------
 
 The times below are the wall-clock time of one run of each bench at the
-typical corner, single-threaded, with the whole readout on transistors where
-the bench needs it. They were taken with ``signoff sim`` while other
-simulations shared the machine, so they are upper figures.
+typical corner, single-threaded, taken from the run folders of one
+``make test`` on a clean clone while the other benches shared the machine,
+so they are upper figures.
 
-TIMES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time at tt
+   * - chain (trtol 1)
+     - 532 s
+   * - trim, 20 pF
+     - 789 s
+   * - trim, 1 nF
+     - 2177 s
+   * - inl
+     - 692 s
+   * - buffer
+     - 39 s
+   * - offset, one sample
+     - 5 s
+   * - noise, bias
+     - 3 s to 4 s
+   * - loop, az_loop, buffer_loop
+     - 1 s or less
+
+The chain, trim and inl benches exceed their budgets of 5, 5 and 12
+minutes, because the clock edges and the co-simulated sequencer set the
+time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.

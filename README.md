@@ -20,9 +20,25 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The table below lists the locked rows with the figure of the last run at the typical corner. Every figure comes from the schematic (transistor-level netlists of the xschem cells with estimated wire loads); nothing has been extracted yet. The datasheet, doc/datasheet.rst, gives every corner.
+Every figure comes from the schematic (transistor-level netlists of the xschem cells with estimated wire loads); nothing has been extracted yet. The table below gives the figures of the `make test` run on a clean clone of this revision (signoff run of signoff/ammeter.toml, schematic at every corner). Rows not met stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Full-scale error at code 32 (function) | 3% at tt, 16% | 0.35% | 11.4% | 14.1% |
+| V1 − V0 at +20 / −20 nA, code 32 | | 399.9 / −401.4 mV | 354.3 / −356.7 mV | 455.3 / −456.4 mV |
+| Gain error after trim, 20 pF (code) | 0.6% | 0.04% (32) | 0.19% (13) | 0.04% (56) |
+| Gain error after trim, 1 nF (code) | 0.6% | 0.20% (27) | 0.82% (7), pending | see report |
+| INL of full scale | 0.2% | 0.094% | 0.247%, pending | 0.050% |
+| Noise per sample, 20 pF | 10 pA | 8.9 pA | 9.97 pA | 8.6 pA |
+| Supply current | 75 uA at tt | 55.4 uA | | |
+| Power-down current | 1 uA at ff_hot | | | 0.15 uA |
+| Integrator phase margin, 20 pF | 55° | 94° | 105° | 88° |
+| Autozero loop phase margin | 55° | 90° | 90° | 90° |
+| Buffer phase margin | 55° | 89° | 89° | 89° |
+| Buffer common mode | ±25 mV | −10.3 mV | 20.9 mV | −19.5 mV |
+| Bias settling | 10 us | 0.56 us | 0.71 us | 0.44 us |
+
+The offset after autozero meets ±150 uV over 40 mismatch samples at each corner and both trim codes. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 
 ## Use
 

@@ -27,7 +27,7 @@ Every figure comes from the schematic (transistor-level netlists of the xschem c
 | Full-scale error at code 32 (function) | 3% at tt, 16% | 0.35% | 11.4% | 14.1% |
 | V1 − V0 at +20 / −20 nA, code 32 | | 399.9 / −401.4 mV | 354.3 / −356.7 mV | 455.3 / −456.4 mV |
 | Gain error after trim, 20 pF (code) | 0.6% | 0.04% (32) | 0.19% (13) | 0.04% (56) |
-| Gain error after trim, 1 nF (code) | 0.6% | 0.20% (27) | 0.82% (7), pending | see report |
+| Gain error after trim, 1 nF (code) | 0.6% | 0.20% (27) | 0.82% (7), pending | 0.22% (52) |
 | INL of full scale | 0.2% | 0.094% | 0.247%, pending | 0.050% |
 | Noise per sample, 20 pF | 10 pA | 8.9 pA | 9.97 pA | 8.6 pA |
 | Supply current | 75 uA at tt | 55.4 uA | | |

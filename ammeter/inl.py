@@ -44,10 +44,16 @@ def inl_percent(currents_na, outputs_v, full_scale_na=FULL_SCALE_NA):
 # Post script of the inl bench
 # ----------------------------------------------------------------------------
 
+# the specification's nine currents of one cycle each
+POINTS = 9
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         rows = read_tagged(os.path.join(folder, "run.log"), "inl_point", 2)
+        if len(rows) != POINTS:
+            raise ReadingError(f"run.log: {len(rows)} conversions read, {POINTS} expected")
         currents = [row[0] for row in rows]
         outputs = [row[1] for row in rows]
         inl, slope, intercept = inl_percent(currents, outputs)

@@ -247,6 +247,19 @@ first cut was built. The note gives what was seen, its cause and the fix.
    known current again at that code and takes the step as built from the
    two points.
 
+1.38 INL post script took a short record
+   The inl bench skips a conversion whose valid edge it does not find, and
+   the post script fitted whatever points were left. It now fails unless it
+   reads all nine conversions.
+
+1.39 What the noise estimate leaves out
+   The noise bench takes both phases as static circuits. It holds the
+   auxiliary input at its autozero level, and the hold inputs and the
+   fd_ota's common-mode control through noiseless 1 GOhm paths driven by
+   bench sources. It has no sc_cmfb, so the CMFB's switched-capacitor noise
+   is not counted. The ss_cold figure of 9.97 pA is inside the 10 pA row
+   by less than these parts could add, so it is an estimate with no margin.
+
 2. Bench run times
 ------------------
 

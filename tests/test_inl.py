@@ -85,3 +85,10 @@ def test_post_script_fails_without_log(tmp_path, monkeypatch):
         from ammeter.readings import read_tagged
 
         read_tagged(tmp_path / "run.log", "inl_point", 2)
+
+
+def test_post_script_fails_on_a_missing_conversion(tmp_path, monkeypatch):
+    # a cycle whose valid edge was not found leaves eight points, which must not pass
+    (tmp_path / "run.log").write_text("".join(f"inl_point {i} {0.02 * i}\n" for i in CURRENTS[:-1]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert inl.main() == 1

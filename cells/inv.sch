@@ -6,7 +6,6 @@ S {}
 E {}
 T {inv.sch   minimum CMOS inverter} -400 -420 0 0 0.4 0.4 {}
 T {minimum size, 1:2 for near-equal edges} -100 -200 0 0 0.25 0.25 {}
-T {estimated wire load} -100 140 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -380 -310 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -280 0 0 {name=p3 lab=a}
@@ -21,5 +20,3 @@ C {lab_pin.sym} 20 10 0 1 {name=l5 lab=y}
 C {lab_pin.sym} -20 40 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 40 0 1 {name=l8 lab=vss}
-C {parax_cap.sym} 0 200 0 0 {name=C1 gnd=0 value=0.5f m=1}
-C {lab_pin.sym} 0 190 0 0 {name=l9 lab=y}

@@ -8,7 +8,6 @@ T {tgate.sch   transmission gate with own enable inverter} -320 -320 0 0 0.4 0.4
 T {low-Vt pair, 1:2 as in tgate_ci, below 12 kOhm from 0.3 V to 1.3 V at ss, 1.62 V, 0 C.} -80 -220 0 0 0.25 0.25 {}
 T {pre must charge 4 pF to vref within one tick, which a standard pair misses there.} -80 -200 0 0 0.25 0.25 {}
 T {enable inverter: minimum size, drives about 6 fF of gate} 220 -200 0 0 0.25 0.25 {}
-T {estimated wire loads} -80 140 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -230 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -200 0 0 {name=p3 lab=a}
@@ -34,9 +33,3 @@ C {lab_pin.sym} 320 10 0 1 {name=l13 lab=enb}
 C {lab_pin.sym} 280 40 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 320 70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 40 0 1 {name=l16 lab=vss}
-C {parax_cap.sym} 0 200 0 0 {name=C1 gnd=0 value=0.5f m=1}
-C {lab_pin.sym} 0 190 0 0 {name=l17 lab=a}
-C {parax_cap.sym} 100 200 0 0 {name=C2 gnd=0 value=0.5f m=1}
-C {lab_pin.sym} 100 190 0 0 {name=l18 lab=b}
-C {parax_cap.sym} 200 200 0 0 {name=C3 gnd=0 value=0.3f m=1}
-C {lab_pin.sym} 200 190 0 0 {name=l19 lab=enb}

@@ -10,7 +10,6 @@ T {1:2 keeps it below 12 kOhm from 0.3 V to 1.3 V there. The pfet is at its mini
 T {dummies: half width and same L, drain and source shorted, driven by the complement,} 220 -300 0 0 0.25 0.25 {}
 T {so each absorbs half the channel charge that its switch releases on either side} 220 -280 0 0 0.25 0.25 {}
 T {enable inverter: drives about 8 fF of gate on each phase} -140 80 0 0 0.25 0.25 {}
-T {estimated wire loads} 260 120 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -380 -310 0 0 {name=p2 lab=vss}
 C {iopin.sym} -380 -280 0 0 {name=p3 lab=a}
@@ -56,9 +55,3 @@ C {lab_pin.sym} 20 270 0 1 {name=l29 lab=enb}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 20 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l32 lab=vss}
-C {parax_cap.sym} 260 200 0 0 {name=C1 gnd=0 value=0.8f m=1}
-C {lab_pin.sym} 260 190 0 0 {name=l33 lab=a}
-C {parax_cap.sym} 360 200 0 0 {name=C2 gnd=0 value=0.8f m=1}
-C {lab_pin.sym} 360 190 0 0 {name=l34 lab=b}
-C {parax_cap.sym} 460 200 0 0 {name=C3 gnd=0 value=0.5f m=1}
-C {lab_pin.sym} 460 190 0 0 {name=l35 lab=enb}

@@ -53,16 +53,4 @@ xswaz   vdd vss out az   azsd tgate_ci
 * C_OFF, 0.5 pF
 xcoff   az vss sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-cw_we    we    vss  12f
-cw_out   out   vss  15f
-cw_az    az    vss  4f
-cw_vref  vref  vss  8f
-cw_rst   rstd  vss  3f
-cw_azi   azid  vss  3f
-cw_azs   azsd  vss  3f
-
 .ends integrator_core

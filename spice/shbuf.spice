@@ -67,4 +67,15 @@ cw_ph2   ph2    vss  5f
 cw_flip  flip   vss  3f
 cw_samp  samp   vss  5f
 
+* switch terminals, moved up from tgate and tgate_ci
+cw_sw_in    in     vss  1.6f
+cw_sw_a0    a0     vss  1.8f
+cw_sw_a1    a1     vss  1.8f
+cw_sw_vref  vref   vss  1f
+cw_sw_inp   inp    vss  0.8f
+cw_sw_inn   inn    vss  0.8f
+cw_sw_vbp   vbp    vss  1.6f
+cw_sw_outp  outp   vss  1f
+cw_sw_outn  outn   vss  1f
+
 .ends shbuf

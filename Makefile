@@ -4,13 +4,14 @@
 
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics rtl chain test unit signoff clean
+.PHONY: all cells schematics rtl layout plot chain test unit signoff clean
 
-all: cells rtl
+all: cells rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -31,6 +32,22 @@ schematics:
 	for cell in ota trim_array nonoverlap fd_ota; do \
 	  $(PYTHON) cells/generate_$$cell.py || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Integrator layout
+# ----------------------------------------------------------------------------
+
+layout: build/gds/integrator.gds
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked.
+build/gds/integrator.gds: layout/integrator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/integrator.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/integrator.log; exit 1; }
+
+plot: build/gds/integrator.gds
+	$(PYTHON_EXE) layout/plot.py
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim

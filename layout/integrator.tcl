@@ -602,7 +602,8 @@ foreach {net x top} $cg_exit {
 # ============================================================================
 
 # Every net that is a port or reaches more than one channel gets a metal4
-# spine right of the cell; tracks run to it.
+# spine on a 1 um grid, as near the middle of its pins as a free place
+# allows. Places next to the metal4 exits of the MIM area are kept free.
 set spine_nets {}
 foreach channel [array names channel_nets] {
     foreach net $channel_nets($channel) { incr uses($net) }
@@ -610,9 +611,26 @@ foreach channel [array names channel_nets] {
 foreach net [lsort [array names uses]] {
     if {$uses($net) > 1 || [lsearch $ports $net] >= 0} { lappend spine_nets $net }
 }
-set spine_x0 [expr {$width + 4.0}]
+foreach p $pins(mim.below) {
+    set taken([expr {round([lindex $p 1])}]) 1
+    set taken([expr {round([lindex $p 1]) - 1}]) 1
+    set taken([expr {round([lindex $p 1]) + 1}]) 1
+}
 foreach net $spine_nets {
-    set spine_at($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine}]
+    set xs {}
+    foreach channel [array names pins] {
+        foreach p $pins($channel) {
+            if {[lindex $p 0] eq $net} { lappend xs [lindex $p 1] }
+        }
+    }
+    set xs [lsort -real $xs]
+    set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]])}]
+    for {set step 0} {1} {incr step} {
+        set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$slot > 0 && ![info exists taken($slot)]} break
+    }
+    set taken($slot) 1
+    set spine_at($net) [expr {$slot * $spine}]
 }
 
 foreach channel [array names channel_nets] {
@@ -645,7 +663,9 @@ foreach channel [array names channel_nets] {
         }
         if {[llength $xs] > 1} {
             set xs [lsort -real $xs]
-            rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.2}]
+            set xa [expr {[lindex $xs 0] - 0.2}]
+            set xb [expr {max([lindex $xs end] + 0.2, $xa + 1.0)}]
+            rect metal3 $xa [expr {$ty - 0.2}] $xb [expr {$ty + 0.2}]
         }
         incr index
     }

@@ -13,6 +13,11 @@ KNOWN_NA = 20.0
 # several cycles to reach its periodic state after a step of current.
 REPEATS = {"20p": 2, "1n": 4}
 
+# The nominal code, and one on each side near the codes that the cap corners
+# need (14 and 56), so the step as built is taken close to the answer.
+NOMINAL_CODE = 32
+SIDE_CODES   = (12, 52)
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -23,24 +28,30 @@ def main():
     repeats = REPEATS[cel]
 
     try:
-        # search at the nominal code, from the known current and a zero
-        search = conversions.run(folder, "search", cel, 32, [0.0, KNOWN_NA], repeats)
-        gain = trim.gain_mohm(search[KNOWN_NA], search[0.0], KNOWN_NA)
-        first, ideal = trim.pick_code(gain, 32)
-        untrimmed = trim.gain_error_pct([(KNOWN_NA, search[KNOWN_NA])], search[0.0])
+        # search: zero and the known current at three codes, side by side
+        codes = (NOMINAL_CODE, *SIDE_CODES)
+        runs = [(f"search{code}_{tag}", code, current)
+                for code in codes for tag, current in (("zero", 0.0), ("known", KNOWN_NA))]
+        search = conversions.run_apart(folder, runs, cel, repeats)
+        zero = {code: search[f"search{code}_zero"] for code in codes}
+        gains = {code: trim.gain_mohm(search[f"search{code}_known"], zero[code], KNOWN_NA)
+                 for code in codes}
 
-        # The drawn law misses by up to two codes at the cap corners, so a
-        # second search at its code measures the step as built.
-        code = first
-        if first != 32:
-            again = conversions.run(folder, "refine", cel, first, [0.0, KNOWN_NA], repeats)
-            refined = trim.gain_mohm(again[KNOWN_NA], again[0.0], KNOWN_NA)
-            code, ideal = trim.refine_code((32, gain), (first, refined))
+        gain = gains[NOMINAL_CODE]
+        first, _ = trim.pick_code(gain, NOMINAL_CODE)
+        untrimmed = trim.gain_error_pct([(KNOWN_NA, search[f"search{NOMINAL_CODE}_known"])],
+                                        zero[NOMINAL_CODE])
+
+        # the drawn law says which side; that side's code gives the step as built
+        side = SIDE_CODES[0] if first < NOMINAL_CODE else SIDE_CODES[1]
+        code, ideal = trim.refine_code((NOMINAL_CODE, gain), (side, gains[side]))
 
         # check at the chosen code across full scale
-        check = conversions.run(folder, "check", cel, code, [0.0, KNOWN_NA, -KNOWN_NA], repeats)
+        runs = [(f"check_{tag}", code, current)
+                for tag, current in (("zero", 0.0), ("plus", KNOWN_NA), ("minus", -KNOWN_NA))]
+        check = conversions.run_apart(folder, runs, cel, repeats)
         trimmed = trim.gain_error_pct(
-            [(KNOWN_NA, check[KNOWN_NA]), (-KNOWN_NA, check[-KNOWN_NA])], check[0.0]
+            [(KNOWN_NA, check["check_plus"]), (-KNOWN_NA, check["check_minus"])], check["check_zero"]
         )
     except (RuntimeError, ValueError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -51,7 +62,7 @@ def main():
     print(f"trim_code_first = {first}")
     print(f"trim_code = {code}")
     print(f"trim_code_ideal = {ideal:.3f}")
-    print(f"trim_zero_mv = {check[0.0] * 1e3:.4f}")
+    print(f"trim_zero_mv = {check['check_zero'] * 1e3:.4f}")
     print(f"gain_error_signed_pct = {trimmed:.5f}")
     print(f"gain_error_pct = {abs(trimmed):.5f}")
     return 0

@@ -43,11 +43,21 @@ xswrst  vdd vss we  out  rstd tgate_ci
 
 * SW_XS is built from low-Vt devices. A standard tgate is nearly off at
 * 0.8 V at ss, 1.62 V and 0 C, and its resistance lets the main pair follow
-* out through C_F, which slows the autozero loop about tenfold.
+* out through C_F, which slows the autozero loop about tenfold. Half-size
+* dummies on both sides take back the channel charge at tick 31, which the
+* 1 nF electrode would otherwise return inside the window.
 xswxsn  we azid vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xswxsp  we azin vref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1
 +       ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xdxsnw  we azin we vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xdxsnr  vref azin vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xdxspw  we azid we vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xdxspr  vref azid vref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xswaz   vdd vss out az   azsd tgate_ci
 
 * C_OFF, 0.5 pF

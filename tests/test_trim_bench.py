@@ -62,8 +62,12 @@ def test_trim_recovers_eight_percent(simulator, monkeypatch, capsys):
 def test_one_nanofarad_holds_each_current_longer(simulator, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CEL", "1n")
     assert trim_bench.main() == 0
-    deck = (simulator / "check.sp").read_text()
-    assert "rise=12" in deck and "rise=8" in deck and "rise=4" in deck
+    deck = (simulator / "check_plus" / "check_plus.sp").read_text()
+    assert "rise=4" in deck and "rise=2" not in deck
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    deck = (simulator / "check_plus" / "check_plus.sp").read_text()
+    assert "rise=2" in deck and "rise=4" not in deck
 
 
 def test_unknown_electrode_fails(simulator, monkeypatch):
@@ -83,13 +87,29 @@ def test_missing_conversion_fails(simulator, monkeypatch):
     assert trim_bench.main() == 1
 
 
+def currents_in(folder):
+    deck = (folder / f"{folder.name}.sp").read_text()
+    return [float(value) for value in re.findall(r'echo "conversion (\S+) ', deck)]
+
+
 def test_search_uses_one_known_current_and_check_both_signs(simulator, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CEL", "20p")
     assert trim_bench.main() == 0
-    search = re.findall(r'echo "conversion (\S+) ', (simulator / "search.sp").read_text())
-    check = re.findall(r'echo "conversion (\S+) ', (simulator / "check.sp").read_text())
-    assert [float(value) for value in search] == [0.0, 20.0]
-    assert [float(value) for value in check] == [0.0, 20.0, -20.0]
+    for code in (32, 12, 52):
+        assert currents_in(simulator / f"search{code}_zero") == [0.0]
+        assert currents_in(simulator / f"search{code}_known") == [20.0]
+    assert currents_in(simulator / "check_zero") == [0.0]
+    assert currents_in(simulator / "check_plus") == [20.0]
+    assert currents_in(simulator / "check_minus") == [-20.0]
+
+
+def test_each_run_has_its_own_folder_and_code(simulator, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    for code in (32, 12, 52):
+        deck = (simulator / f"search{code}_known" / f"search{code}_known.sp").read_text()
+        assert re.search(rf"\.param trim\s+=\s+{code}\b", deck)
+        assert (simulator / f"search{code}_known" / f"search{code}_known.log").is_file()
 
 
 def test_untrimmed_gain_comes_from_the_known_current(simulator, monkeypatch, capsys):
@@ -108,7 +128,7 @@ def test_time_reversal_of_the_sequencer_fails(simulator, monkeypatch):
     assert trim_bench.main() == 1
 
 
-def test_second_search_corrects_the_law_at_a_cap_corner(simulator, monkeypatch, capsys):
+def test_low_side_code_corrects_the_law_at_cap_high(simulator, monkeypatch, capsys):
     # fixed part 12% high, units 17% high: 5.00 pF lies at code 13.54, the drawn law says 12.88
     tool = simulator / "bin" / "ngspice"
     tool.write_text(tool.read_text().replace("(4.04 + 0.03 * code) * 1.08", "4.04 * 1.12 + 0.03 * 1.17 * code"))
@@ -118,5 +138,24 @@ def test_second_search_corrects_the_law_at_a_cap_corner(simulator, monkeypatch, 
     assert values["trim_code_first"] == 13
     assert values["trim_code"] == 14
     assert values["trim_code_ideal"] == pytest.approx(13.54, abs=0.01)
-    assert (simulator / "refine.sp").is_file()
     assert abs(values["gain_error_pct"]) < 0.4
+
+
+def test_high_side_code_at_cap_low(simulator, monkeypatch, capsys):
+    # fixed part 11.4% low, units 15.3% low: 5.00 pF lies at code 58.3
+    tool = simulator / "bin" / "ngspice"
+    tool.write_text(tool.read_text().replace("(4.04 + 0.03 * code) * 1.08", "4.04 * 0.886 + 0.03 * 0.847 * code"))
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    values = figures(capsys.readouterr().out)
+    ideal = (5.0 - 4.04 * 0.886) / (0.03 * 0.847)
+    assert values["trim_code_ideal"] == pytest.approx(ideal, abs=0.01)
+    assert values["trim_code"] == round(ideal)
+    assert abs(values["gain_error_pct"]) < 0.4
+
+
+def test_failure_of_one_side_run_fails(simulator, monkeypatch):
+    tool = simulator / "bin" / "ngspice"
+    tool.write_text(tool.read_text() + 'if code == 52:\n    sys.exit(2)\n')
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 1

@@ -8,7 +8,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics rtl chain test unit signoff clean
+.PHONY: all cells rtl chain test unit signoff clean
 
 all: cells rtl
 
@@ -25,12 +25,6 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $@.log; rm -f $@; exit 1; }
-
-# The OTA, fd_ota, trim array and nonoverlap sheets are written from size tables.
-schematics:
-	for cell in ota trim_array nonoverlap fd_ota; do \
-	  $(PYTHON) cells/generate_$$cell.py || exit 1; \
-	done
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim

@@ -101,6 +101,10 @@ set transistors {
     AEN   nfet_01v8      0.42   0.15  1   azsb    azsd    vss     vss
     XSN   nfet_01v8_lvt  4      0.15  1   we      azid    vref    vss
     XSP   pfet_01v8_lvt  8      0.35  1   we      azin    vref    vdd
+    XDNW  nfet_01v8_lvt  2      0.15  1   we      azin    we      vss
+    XDNR  nfet_01v8_lvt  2      0.15  1   vref    azin    vref    vss
+    XDPW  pfet_01v8_lvt  4      0.35  1   we      azid    we      vdd
+    XDPR  pfet_01v8_lvt  4      0.35  1   vref    azid    vref    vdd
     DR1P  pfet_01v8      0.84   0.15  1   vdd     rst     rstn    vdd
     DR1N  nfet_01v8      0.42   0.15  1   rstn    rst     vss     vss
     DR2P  pfet_01v8      0.84   0.15  1   vdd     rstn    rstd    vdd
@@ -137,10 +141,10 @@ set resistors {
 set rows [list \
     [list switch_n n {MIN0 MSN0 MRN0 MIN1 MSN1 MRN1 MIN2 MSN2 MRN2 MIN3 MSN3
         MRN3 MIN4 MSN4 MRN4 MIN5 MSN5 MRN5 RSN RDNA RDNB REN ASN ADNA ADNB
-        AEN XSN DR1N DR2N DI1N DI2N DS1N DS2N}] \
+        AEN XDNW XSN XDNR DR1N DR2N DI1N DI2N DS1N DS2N}] \
     [list switch_p p {MIP0 MSP0 MRP0 MIP1 MSP1 MRP1 MIP2 MSP2 MRP2 MIP3 MSP3
         MRP3 MIP4 MSP4 MRP4 MIP5 MSP5 MSP5 MRP5 MRP5 RSP RDPA RDPB REP ASP
-        ADPA ADPB AEP XSP DR1P DR2P DI1P DI2P DS1P DS2P}] \
+        ADPA ADPB AEP XDPW XSP XDPR DR1P DR2P DI1P DI2P DS1P DS2P}] \
     [list fold_n n {MB4 MQ13 MQ11 MQ12 MB6 M9 M10 M7 M8 M8 M7 M10 M9 M9 M10
         M10 M9 MQ22 MQ21 MQ23}] \
     [list load_p p {MB3 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1

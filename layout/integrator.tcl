@@ -7,6 +7,8 @@
 # ----------------------------------------------------------------------------
 # w is the width of one unit. Units are drawn as single fingers side by side
 # and joined in the channels, so lvs sees them as one device of units x w.
+# A unit keeps the schematic's finger width wherever that picks the model
+# bin, so the extracted devices are the binned devices that were designed.
 
 set transistors {
     M1    pfet_01v8_lvt  10     1     16  cs      vref    fa      cs
@@ -23,7 +25,7 @@ set transistors {
     M5    pfet_01v8      10     1     2   pa      vcp     da      vdd
     M6    pfet_01v8      10     1     2   pb      vcp     out     vdd
     MB3   pfet_01v8      1      4     1   vdd     vcp     vcp     vdd
-    MB5   pfet_01v8      10     1     2   vdd     pbias   nsink   vdd
+    MB5   pfet_01v8      5      1     4   vdd     pbias   nsink   vdd
     MR1   pfet_01v8      5      1     1   vdd     pbias   vfr     vdd
     MR2   pfet_01v8      5      1     1   vdd     pbias   lsr     vdd
     MFR   pfet_01v8_lvt  10     1     1   lsr     vfr     vss     lsr
@@ -37,10 +39,10 @@ set transistors {
     MP22  pfet_01v8      2      2     1   vdd     kb      gb      vdd
     M7    nfet_01v8      10     2     2   da      ga      fa      vss
     M8    nfet_01v8      10     2     2   out     gb      fb      vss
-    M9    nfet_01v8      8.5    2     4   fa      nsink   na      vss
-    M10   nfet_01v8      8.5    2     4   fb      nsink   nb      vss
+    M9    nfet_01v8      2      2     17  fa      nsink   na      vss
+    M10   nfet_01v8      2      2     17  fb      nsink   nb      vss
     MB4   nfet_01v8      2      1     1   vcp     nbias   vss     vss
-    MB6   nfet_01v8      8      2     1   nsink   nsink   nsr     vss
+    MB6   nfet_01v8      2      2     4   nsink   nsink   nsr     vss
     MQ11  nfet_01v8_lvt  4      1     1   ga      lsa     ta      vss
     MQ12  nfet_01v8_lvt  4      1     1   ka      lsr     ta      vss
     MQ13  nfet_01v8      2      1     1   ta      nbias   vss     vss
@@ -145,9 +147,9 @@ set rows [list \
     [list switch_p p {MIP0 MSP0 MRP0 MIP1 MSP1 MRP1 MIP2 MSP2 MRP2 MIP3 MSP3
         MRP3 MIP4 MSP4 MRP4 MIP5 MSP5 MSP5 MRP5 MRP5 RSP RDPA RDPB REP ASP
         ADPA ADPB AEP XDPW XSP XDPR DR1P DR2P DI1P DI2P DS1P DS2P}] \
-    [list fold_n n {MB4 MQ13 MQ11 MQ12 MB6 M9 M10 M7 M8 M8 M7 M10 M9 M9 M10
-        M10 M9 MQ22 MQ21 MQ23}] \
-    [list load_p p {MB3 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1
+    [list fold_n n [concat MB4 MQ13 MQ11 MQ12 MB6 MB6 M7 M8 M8 M7 \
+        [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ23]] \
+    [list load_p p {MB3 MB5 MB5 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1
         MP11 MP12 ML2 MF2 MP21 MP22}] \
     [list tail_p p [concat [lrepeat 12 MT] MA0 DX MX1 MX2 MX2 MX1 DX MA1 \
         [lrepeat 12 MT]]] \

@@ -260,6 +260,56 @@ first cut was built. The note gives what was seen, its cause and the fix.
    is not counted. The ss_cold figure of 9.97 pA is inside the 10 pA row
    by less than these parts could add, so it is an estimate with no margin.
 
+3. Drawing the integrator
+------------------------
+
+Each failure below was met while the integrator core was drawn in
+layout/integrator.tcl and checked with signoff/integrator.toml. The figures
+come from the extracted layout unless a note says otherwise.
+
+3.1 Phase margin lost to the model bins
+   The first extracted core gave 58.8 degrees of integrate-phase margin at
+   tt (loop, 20 pF) against 94.5 degrees on the schematic, and 64.7 degrees
+   with every extracted wire capacitance removed, so the wiring was not the
+   cause. The sinks M9 and M10 (nf = 17, 2 um fingers), MB6 and MB5 had been
+   drawn as fewer, wider fingers, and the kit's models are binned by finger
+   width, so different binned devices were simulated. Every unit now keeps
+   the schematic's finger width, and the margin is 90.7 degrees at tt.
+
+3.2 MIM units too close
+   A 6.0 um by 4.6 um grid broke the bottom plate spacing (capm.2b, 1.2 um)
+   and the MIM to unrelated metal3 spacing (capm.11, 1.34 um). The grid is
+   now 6.8 um by 5.4 um.
+
+3.3 Shorted ring units left in the netlist
+   The bit lines first left the MIM area through ring units shorted onto
+   the bit net. lvs does not drop a shorted MIM, so it found extra
+   capacitors on b0 to b5, out and az. Every ring unit now sits on vss, the
+   bottom ring row is 1 um lower, and each exit rises through a via4 and
+   passes over the ring on metal5.
+
+3.4 Open we strap
+   The metal5 strap of the lowest trim row lay below the metal5 plate over
+   C_F0, so one unit of every bit had its top plate open. A metal5 bar now
+   joins all straps.
+
+3.5 Resistor length read back short
+   Magic reads the 0.5 um body of RR back from GDS 0.175 um shorter than
+   drawn, where the other widths come back 0.16 um longer, and lvs found RR
+   at 276 um against 280 um. Its segments are now drawn that much longer.
+
+3.6 Short tracks and spines
+   Tracks and spines with one via fell under the metal3 and metal4 minimum
+   area. Both now have a minimum length.
+
+3.7 Parasitic between MIM plates
+   Magic extracts a capacitance between the plates of every MIM in addition
+   to the device itself, 1.5 fF on a 30 fF unit and 170 fF on C_F0. With the
+   wiring, C_F at code 32 reads 5.25 pF at tt against 5.00 pF on the
+   schematic (noise bench), and 5.89 pF at ss_cold, which the trim must take
+   back near the bottom of its range. The trim procedure measures C_F, so
+   the layout was not changed for it.
+
 2. Bench run times
 ------------------
 

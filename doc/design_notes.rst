@@ -260,6 +260,40 @@ first cut was built. The note gives what was seen, its cause and the fix.
    is not counted. The ss_cold figure of 9.97 pA is inside the 10 pA row
    by less than these parts could add, so it is an estimate with no margin.
 
+2. Bench run times
+------------------
+
+The times below are the wall-clock time of one run of each bench at the
+typical corner, single-threaded, taken from the run folders of one
+``make test`` on a clean clone while the other benches shared the machine,
+so they are upper figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time at tt
+   * - chain (trtol 1)
+     - 532 s
+   * - trim, 20 pF
+     - 789 s
+   * - trim, 1 nF
+     - 2177 s
+   * - inl
+     - 692 s
+   * - buffer
+     - 39 s
+   * - offset, one sample
+     - 5 s
+   * - noise, bias
+     - 3 s to 4 s
+   * - loop, az_loop, buffer_loop
+     - 1 s or less
+
+The chain, trim and inl benches exceed their budgets of 5, 5 and 12
+minutes, because the clock edges and the co-simulated sequencer set the
+time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
+
 3. Drawing the integrator
 ------------------------
 
@@ -309,37 +343,3 @@ come from the extracted layout unless a note says otherwise.
    schematic (noise bench), and 5.89 pF at ss_cold, which the trim must take
    back near the bottom of its range. The trim procedure measures C_F, so
    the layout was not changed for it.
-
-2. Bench run times
-------------------
-
-The times below are the wall-clock time of one run of each bench at the
-typical corner, single-threaded, taken from the run folders of one
-``make test`` on a clean clone while the other benches shared the machine,
-so they are upper figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Time at tt
-   * - chain (trtol 1)
-     - 532 s
-   * - trim, 20 pF
-     - 789 s
-   * - trim, 1 nF
-     - 2177 s
-   * - inl
-     - 692 s
-   * - buffer
-     - 39 s
-   * - offset, one sample
-     - 5 s
-   * - noise, bias
-     - 3 s to 4 s
-   * - loop, az_loop, buffer_loop
-     - 1 s or less
-
-The chain, trim and inl benches exceed their budgets of 5, 5 and 12
-minutes, because the clock edges and the co-simulated sequencer set the
-time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.

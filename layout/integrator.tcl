@@ -172,10 +172,29 @@ set trim_columns  {5 8  5 8  5 8  5 8  4 8  4 8  3 8  2 4  1 2  0 1}
 set ports {vdd vss we inn vref vaz out az aza nbias pbias rst azi azs
            t0 t1 t2 t3 t4 t5}
 
+# ----------------------------------------------------------------------------
+# Spines: net and x in um of its metal4 riser
+# ----------------------------------------------------------------------------
+# Every port and every net that reaches more than one channel has one. Each
+# stands near the middle of its pins, and none within 1 um of a metal4 exit
+# of the MIM area.
+
+set spines {
+    t0b       2  t0        3  nbias     4  b0        8  t1       12  t1b      13
+    b1       17  t2       20  nsr      24  t2b      25  b2       26  t3       32
+    t3b      33  b3       36  da       38  ga       39  t4       43  t4b      44
+    vcp      47  b4       50  out      52  t5       53  t5b      54  rstb     57
+    we       58  vdd      59  vss      60  vref     61  sa1      62  vfr      63
+    pbias    64  b5       65  azsb     69  sa2      70  aza      71  lsr      72
+    cs       76  vaz      77  rstd     78  inn      79  lsa      83  ka       84
+    az       85  fb       86  azin     90  fa       91  azsd     92  azid     99
+    lsb     103  rstn    106  rst     110  nsink   111  kb      112  gb      113
+    na      117  azi     118  nb      124  azs     125  azsn    126
+}
+
 set pitch_x 6.8
 set pitch_y 5.4
 set track   0.8
-set spine   1.0
 
 
 # ============================================================================
@@ -607,37 +626,16 @@ foreach {net x top} $cg_exit {
 # Tracks, stubs and spines
 # ============================================================================
 
-# Every net that is a port or reaches more than one channel gets a metal4
-# spine on a 1 um grid, as near the middle of its pins as a free place
-# allows. Places next to the metal4 exits of the MIM area are kept free.
-set spine_nets {}
 foreach channel [array names channel_nets] {
     foreach net $channel_nets($channel) { incr uses($net) }
 }
+foreach {net x} $spines { set spine_at($net) $x }
 foreach net [lsort [array names uses]] {
-    if {$uses($net) > 1 || [lsearch $ports $net] >= 0} { lappend spine_nets $net }
-}
-foreach p $pins(mim.below) {
-    set taken([expr {round([lindex $p 1])}]) 1
-    set taken([expr {round([lindex $p 1]) - 1}]) 1
-    set taken([expr {round([lindex $p 1]) + 1}]) 1
-}
-foreach net $spine_nets {
-    set xs {}
-    foreach channel [array names pins] {
-        foreach p $pins($channel) {
-            if {[lindex $p 0] eq $net} { lappend xs [lindex $p 1] }
-        }
+    if {($uses($net) > 1 || [lsearch $ports $net] >= 0) && ![info exists spine_at($net)]} {
+        error "net $net needs a spine"
     }
-    set xs [lsort -real $xs]
-    set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]])}]
-    for {set step 0} {1} {incr step} {
-        set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-        if {$slot > 0 && ![info exists taken($slot)]} break
-    }
-    set taken($slot) 1
-    set spine_at($net) [expr {$slot * $spine}]
 }
+set spine_nets [dict keys $spines]
 
 foreach channel [array names channel_nets] {
     set index 0

@@ -2,13 +2,14 @@
 # Makefile   builds the readout's netlists and runs its checks
 # ============================================================================
 
+SHELL    := /bin/bash
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl chain test unit signoff clean
+.PHONY: all cells rtl chain test unit signoff clean memory mismatch crossings
 
 all: cells rtl
 
@@ -53,6 +54,52 @@ signoff: all
 	done; exit $$status
 
 test: unit signoff
+
+# ----------------------------------------------------------------------------
+# Records outside CI, tables in doc/records
+# ----------------------------------------------------------------------------
+
+RECORDS   := benches/records.toml
+CROSSINGS := benches/crossings.toml
+SIMS      := build/signoff
+CROSSING_BENCHES := bias loop az_loop boost_loop buffer_loop buffer noise
+STEP_FIGURES := $(shell echo step_{1..12}_mv zero_mv we_{autozero,reset,window}_{p20,m20}_uv | tr ' ' ',')
+INL_FIGURES  := $(shell echo inl_{1..9}_mv | tr ' ' ',')
+
+# each electrode at tt, ss_cold and ff_hot
+memory: all
+	@mkdir -p build/records
+	for cel in 20p 1n; do \
+	  signoff sim $(RECORDS) memory --at cel=$$cel > build/records/memory_$$cel.txt || exit 1; \
+	  for run in $(SIMS)/records.sim.memory/spec/memory/*/; do \
+	    cp $$run/command.log build/records/memory_$$(basename $$run).log || exit 1; \
+	  done; \
+	done
+	$(PYTHON) -m ammeter.records figures:$(STEP_FIGURES) doc/records/memory.md \
+	  build/records/memory_*.log
+	$(PYTHON) -m ammeter.records figures:$(INL_FIGURES) doc/records/memory_inl.md \
+	  build/records/memory_*1n.log
+
+# trim at tt over 5 samples, zero-current conversion over 10
+mismatch: all
+	@mkdir -p build/records
+	signoff sim $(RECORDS) trim --corner tt --at cel=20p --samples 5 \
+	  > build/records/mismatch_trim.txt
+	cp $(SIMS)/records.sim.trim/spec/table.md build/records/mismatch_trim.md
+	signoff sim $(RECORDS) zero --corner tt --samples 10 > build/records/mismatch_zero.txt
+	cp $(SIMS)/records.sim.zero/spec/table.md build/records/mismatch_zero.md
+	$(PYTHON) -m ammeter.records rows doc/records/mismatch.md \
+	  build/records/mismatch_trim.md build/records/mismatch_zero.md
+
+# each block's shortest bench at every corner and crossing
+crossings: all
+	@mkdir -p build/records
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench > build/records/crossings_$$bench.txt || exit 1; \
+	  cp $(SIMS)/crossings.sim.$$bench/spec/table.md build/records/crossings_$$bench.md || exit 1; \
+	done
+	$(PYTHON) -m ammeter.records rows doc/records/crossings.md \
+	  $(CROSSING_BENCHES:%=build/records/crossings_%.md)
 
 clean:
 	rm -rf build

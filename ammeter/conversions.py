@@ -27,7 +27,7 @@ def staircase(currents_na, repeats):
     return " ".join(points)
 
 
-def deck_text(header, netlist, cel, code, currents_na, repeats):
+def deck_text(header, netlist, cel, code, currents_na, repeats, probes=""):
     cycles = len(currents_na) * repeats
     stop_us = FIRST_TICK_US + CYCLE_US * cycles + 5.0
     fixture = (ROOT / "benches" / "fixture.spice").read_text().replace("$ROOT", str(ROOT))
@@ -47,26 +47,28 @@ def deck_text(header, netlist, cel, code, currents_na, repeats):
 {fixture}
 isig we el pwl({staircase(currents_na, repeats)})
 .control
-save v(outp) v(outn) v(valid)
+save v(outp) v(outn) v(valid){" v(we) v(vref)" if probes else ""}
 * ngspice cuts trtol to 1 when XSPICE devices are present, which more than
 * doubles the run time. At 5, V1 - V0 moved by less than 0.05 mV against 3.
 * At 7, rejected steps sent the Icarus shim back in time at ff_hot.
 set xtrtol=5
 tran 0.2u {stop_us}u
 {reads}
+{probes}
 .endc
 .end
 """
 
 
-def run(folder, name, cel, code, currents_na, repeats):
+def run(folder, name, cel, code, currents_na, repeats, probes=""):
     """Simulates the staircase and returns {current: output volts}."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(
         deck_text(
-            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cel, code, currents_na, repeats
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cel, code, currents_na, repeats,
+            probes,
         )
     )
     with open(log, "w") as output:

@@ -46,10 +46,16 @@ def main():
         side = SIDE_CODES[0] if first < NOMINAL_CODE else SIDE_CODES[1]
         code, ideal = trim.refine_code((NOMINAL_CODE, gain), (side, gains[side]))
 
-        # check at the chosen code across full scale
-        runs = [(f"check_{tag}", code, current)
-                for tag, current in (("zero", 0.0), ("plus", KNOWN_NA), ("minus", -KNOWN_NA))]
-        check = conversions.run_apart(folder, runs, cel, repeats)
+        # check at the chosen code across full scale; a search run at the
+        # same code and current is the same deck, so it is not run again
+        known = {(code, current): search[name] for name, code, current in runs}
+        wanted = [(f"check_{tag}", code, current)
+                  for tag, current in (("zero", 0.0), ("plus", KNOWN_NA), ("minus", -KNOWN_NA))]
+        check = conversions.run_apart(
+            folder, [run for run in wanted if (run[1], run[2]) not in known], cel, repeats
+        )
+        check.update({name: known[(code, current)] for name, code, current in wanted
+                      if (code, current) in known})
         trimmed = trim.gain_error_pct(
             [(KNOWN_NA, check["check_plus"]), (-KNOWN_NA, check["check_minus"])], check["check_zero"]
         )

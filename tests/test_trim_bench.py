@@ -159,3 +159,16 @@ def test_failure_of_one_side_run_fails(simulator, monkeypatch):
     tool.write_text(tool.read_text() + 'if code == 52:\n    sys.exit(2)\n')
     monkeypatch.setenv("SIGNOFF_CEL", "20p")
     assert trim_bench.main() == 1
+
+
+def test_search_run_at_the_chosen_code_is_not_repeated(simulator, monkeypatch, capsys):
+    tool = simulator / "bin" / "ngspice"
+    tool.write_text(tool.read_text().replace("(4.04 + 0.03 * code) * 1.08", "(4.04 + 0.03 * code)"))
+    monkeypatch.setenv("SIGNOFF_CEL", "20p")
+    assert trim_bench.main() == 0
+    values = figures(capsys.readouterr().out)
+    assert values["trim_code"] == 32
+    assert not (simulator / "check_plus").exists() and not (simulator / "check_zero").exists()
+    assert currents_in(simulator / "check_minus") == [-20.0]
+    assert values["trim_zero_mv"] == pytest.approx(3.0)
+    assert values["gain_error_pct"] < 0.01

@@ -260,6 +260,40 @@ first cut was built. The note gives what was seen, its cause and the fix.
    is not counted. The ss_cold figure of 9.97 pA is inside the 10 pA row
    by less than these parts could add, so it is an estimate with no margin.
 
+1.40 SW_XS without dummies
+   SW_XS was a bare low-Vt pair while SW_RST and SW_AZ carry half-size
+   dummies. It now has them too, a W = 2 nfet and a W = 4 pfet on each side,
+   driven by the opposite phase. The zero-current conversion with the 1 nF
+   electrode at tt (code 32, four cycles at zero from power-down, schematic)
+   moved only from +0.498 mV to +0.488 mV, so the channel charge of SW_XS is
+   not what sets that reading. The levels of we in the three phases are
+   (note 1.41 and the memory record).
+
+1.41 The 1 nF electrode's memory
+   During the window the OTA must deliver the signal current and C_H1's
+   charging current, and needs I (1 + C_H/C_F)/gm of input to do it, so we
+   sits about 0.2 mV below its autozero level at 20 nA. In reset it sits
+   about 0.12 mV below, and in autozero SW_XS holds it within about 12 uV
+   of vref. C_dl follows these levels through 100 kOhm. With 20 pF (2 us)
+   every step settles long before V0. With 1 nF (100 us) about 0.5 nA of a
+   20 nA signal flows into C_dl in the window and about a quarter of its
+   state passes into the next cycle, so the settled gain at code 32 is about
+   2.9% below that with 20 pF and a step of current reads low for three to
+   four conversions. Removing it would need the window level within about
+   12 uV of the autozero level, about 3 mS of gm, which the supply current
+   row does not allow. The trim is picked with the electrode in use, and
+   ``make memory`` records the levels and the conversions after a step.
+
+1.42 Trim procedure over its time budget
+   The 1 nF trim ran 36 minutes at tt as three runs in a row of 8, 8 and 12
+   cycles. Every run starts from power-down, so the runs of one step do not
+   depend on each other. The search now takes zero and 20 nA at codes 32,
+   12 and 52, each current in its own run and folder, side by side, and the
+   code comes from code 32 and the side code that the drawn law points to.
+   The check then runs zero, +20 nA and -20 nA side by side, and a search run
+   of the same code and current is not repeated. Both electrodes at tt took
+   23 minutes together while the machine carried a load of about 13.
+
 2. Bench run times
 ------------------
 

@@ -4,6 +4,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import conversions
@@ -85,8 +86,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     cel = os.environ.get("SIGNOFF_CEL", "1n")
     try:
-        steps, levels = run_steps(folder, cel)
-        sequence = run_inl(folder, cel) if cel == "1n" else []
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            stepping = pool.submit(run_steps, folder, cel)
+            ordering = pool.submit(run_inl, folder, cel) if cel == "1n" else None
+            steps, levels = stepping.result()
+            sequence = ordering.result() if ordering else []
     except (RuntimeError, ValueError, KeyError) as error:
         print(f"memory: {error}", file=sys.stderr)
         return 1

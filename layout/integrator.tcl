@@ -141,12 +141,7 @@ set resistors {
 # ----------------------------------------------------------------------------
 
 set rows [list \
-    [list switch_n n {MIN0 MSN0 MRN0 MIN1 MSN1 MRN1 MIN2 MSN2 MRN2 MIN3 MSN3
-        MRN3 MIN4 MSN4 MRN4 MIN5 MSN5 MRN5 RSN RDNA RDNB REN ASN ADNA ADNB
-        AEN XDNW XSN XDNR DR1N DR2N DI1N DI2N DS1N DS2N}] \
-    [list switch_p p {MIP0 MSP0 MRP0 MIP1 MSP1 MRP1 MIP2 MSP2 MRP2 MIP3 MSP3
-        MRP3 MIP4 MSP4 MRP4 MIP5 MSP5 MSP5 MRP5 MRP5 RSP RDPA RDPB REP ASP
-        ADPA ADPB AEP XDPW XSP XDPR DR1P DR2P DI1P DI2P DS1P DS2P}] \
+    [list resistor r {RS1 RS2 RB6 RR RA}] \
     [list fold_n n [concat MB4 MQ13 MQ11 MQ12 MB6 MB6 M7 M8 M8 M7 \
         [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ23]] \
     [list load_p p {MB3 MB5 MB5 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1
@@ -154,7 +149,12 @@ set rows [list \
     [list tail_p p [concat [lrepeat 12 MT] MA0 DX MX1 MX2 MX2 MX1 DX MA1 \
         [lrepeat 12 MT]]] \
     [list pair_p p [concat DP [lrepeat 4 M1 M2 M2 M1 M2 M1 M1 M2] DP]] \
-    [list resistor r {RS1 RS2 RB6 RR RA}] \
+    [list switch_n n {MIN0 MSN0 MRN0 MIN1 MSN1 MRN1 MIN2 MSN2 MRN2 MIN3 MSN3
+        MRN3 MIN4 MSN4 MRN4 MIN5 MSN5 MRN5 RSN RDNA RDNB REN ASN ADNA ADNB
+        AEN XDNW XSN XDNR DR1N DR2N DI1N DI2N DS1N DS2N}] \
+    [list switch_p p {MIP0 MSP0 MRP0 MIP1 MSP1 MRP1 MIP2 MSP2 MRP2 MIP3 MSP3
+        MRP3 MIP4 MSP4 MRP4 MIP5 MSP5 MSP5 MRP5 MRP5 RSP RDPA RDPB REP ASP
+        ADPA ADPB AEP XDPW XSP XDPR DR1P DR2P DI1P DI2P DS1P DS2P}] \
 ]
 
 # ----------------------------------------------------------------------------
@@ -177,19 +177,20 @@ set ports {vdd vss we inn vref vaz out az aza nbias pbias rst azi azs
 # ----------------------------------------------------------------------------
 # Every port and every net that reaches more than one channel has one. Each
 # stands near the middle of its pins, and none within 1 um of a metal4 exit
-# of the MIM area.
+# of the MIM area. The spines of az and we stand where no stub runs under
+# them and no control line runs beside them.
 
 set spines {
     t0b       2  t0        3  nbias     4  b0        8  t1       12  t1b      13
     b1       17  t2       20  nsr      24  t2b      25  b2       26  t3       32
     t3b      33  b3       36  da       38  ga       39  t4       43  t4b      44
     vcp      47  b4       50  out      52  t5       53  t5b      54  rstb     57
-    we       58  vdd      59  vss      60  vref     61  sa1      62  vfr      63
-    pbias    64  b5       65  azsb     69  sa2      70  aza      71  lsr      72
-    cs       76  vaz      77  rstd     78  inn      79  lsa      83  ka       84
-    az       85  fb       86  azin     90  fa       91  azsd     92  azid     99
-    lsb     103  rstn    106  rst     110  nsink   111  kb      112  gb      113
-    na      117  azi     118  nb      124  azs     125  azsn    126
+    vdd      59  vss      60  vref     61  sa1      62  vfr      63  pbias    64
+    b5       65  azsb     69  sa2      70  aza      71  lsr      72  cs       76
+    vaz      77  rstd     78  inn      79  lsa      83  ka       84  fb       86
+    azin     90  fa       91  azsd     92  azid     99  lsb     103  rstn    106
+    rst     110  nsink   111  kb      112  gb      113  azi     115  na      117
+    we      120  nb      124  azs     125  azsn    126  az      132
 }
 
 set pitch_x 6.8
@@ -298,6 +299,24 @@ proc resistor_height {name} {
 # for gates
 # ============================================================================
 
+# C_OFF (az) and the summing node take the lowest tracks, between the
+# supplies and vref, so no control line runs beside them. Other nets follow
+# in alphabetical order.
+set track_first {az vss vdd we vref out}
+
+proc order_tracks {nets} {
+    global track_first
+    set nets [lsort -unique $nets]
+    set order {}
+    foreach net $track_first {
+        if {[lsearch $nets $net] >= 0} { lappend order $net }
+    }
+    foreach net $nets {
+        if {[lsearch $order $net] < 0} { lappend order $net }
+    }
+    return $order
+}
+
 foreach row $rows {
     lassign $row rowname kind members
     set channel_nets($rowname.below) {}
@@ -320,7 +339,7 @@ foreach row $rows {
         }
     }
     foreach side {below above} {
-        set channel_nets($rowname.$side) [lsort -unique $channel_nets($rowname.$side)]
+        set channel_nets($rowname.$side) [order_tracks $channel_nets($rowname.$side)]
         set pins($rowname.$side) {}
     }
 }
@@ -445,7 +464,7 @@ foreach row $rows {
 set mim_channel_y [expr {$y + 0.6}]
 set mim_pins {we out az vss ga gb}
 foreach {bit units} $trim_columns { lappend mim_pins b$bit }
-set channel_nets(mim.below) [lsort -unique $mim_pins]
+set channel_nets(mim.below) [order_tracks $mim_pins]
 set x0 0.0
 set y0 [expr {$mim_channel_y + [channel_height mim.below] + 5.0}]
 set channel_y(mim.below) $mim_channel_y

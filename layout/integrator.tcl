@@ -299,10 +299,11 @@ proc resistor_height {name} {
 # for gates
 # ============================================================================
 
-# C_OFF (az) and the summing node take the lowest tracks, between the
-# supplies and vref, so no control line runs beside them. Other nets follow
-# in alphabetical order.
-set track_first {az vss vdd we vref out}
+# Tracks are counted from the row's side of a channel. C_OFF (az), the
+# summing node and out take the first tracks, with short stubs, between vss,
+# vref and vdd, so no control line or OTA input runs beside them. Other nets
+# follow in alphabetical order.
+set track_first {vss az vref vdd we out}
 
 proc order_tracks {nets} {
     global track_first
@@ -659,7 +660,11 @@ set spine_nets [dict keys $spines]
 foreach channel [array names channel_nets] {
     set index 0
     foreach net $channel_nets($channel) {
-        set ty [expr {$channel_y($channel) + 1.0 + $index * $track}]
+        if {[string match *.below $channel]} {
+            set ty [expr {$channel_y($channel) + [channel_height $channel] - 1.0 - $index * $track}]
+        } else {
+            set ty [expr {$channel_y($channel) + 1.0 + $index * $track}]
+        }
         set xs {}
         foreach p $pins($channel) {
             lassign $p pnet px py layer

@@ -65,12 +65,13 @@ xs1    vdd 0 out a1 low tgate_ci
 xch0   vbp a0 sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 xch1   vbp a1 sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 
-* C_OFF starts near vaz. .ic takes no parameter here, so the small rest of
-* az - vaz is taken out of offset_pre_uv through the 1/60 auxiliary ratio.
-.ic v(xint.az)=0.6
+* C_OFF starts near the auxiliary pair's reference, which is vref. .ic takes
+* no parameter here, so the small rest of az - vref is taken out of
+* offset_pre_uv through the 1/60 auxiliary ratio.
+.ic v(xint.az)=0.8
 
 .control
-save v(we) v(vref) v(out) v(vaz) v(xint.az)
+save v(we) v(vref) v(out) v(xint.az)
 tran 10n 49u
 
 meas tran we_pre   avg v(we)   from=5u  to=8u
@@ -80,10 +81,9 @@ meas tran ref_pre  avg v(vref) from=5u  to=8u
 meas tran we_post  avg v(we)   from=46u to=49u
 meas tran ref_post avg v(vref) from=46u to=49u
 meas tran az_pre   avg v(xint.az) from=5u to=8u
-meas tran vaz_pre  avg v(vaz)     from=5u to=8u
 meas tran out_az   find v(out) at=37.9u
 
-let offset_pre_uv = (we_pre - ref_pre + (az_pre - vaz_pre)/60)*1e6
+let offset_pre_uv = (we_pre - ref_pre + (az_pre - ref_pre)/60)*1e6
 let offset_uv     = (we_post - ref_post)*1e6
 echo "offset_pre_uv = $&offset_pre_uv"
 echo "offset_uv = $&offset_uv"

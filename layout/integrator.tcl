@@ -15,9 +15,9 @@ set transistors {
     M2    pfet_01v8_lvt  10     1     16  cs      inn     fb      cs
     DP    pfet_01v8_lvt  10     1     2   cs      cs      cs      cs
     MT    pfet_01v8      5      1     24  vdd     pbias   cs      vdd
-    MA0   pfet_01v8      5      1     1   vdd     pbias   sa1     vdd
-    MA1   pfet_01v8      5      1     1   vdd     pbias   sa2     vdd
-    MX1   pfet_01v8_lvt  10     1     2   sa1     vaz     fa      sa1
+    MA0   pfet_01v8      5      1     2   vdd     pbias   sa1     vdd
+    MA1   pfet_01v8      5      1     2   vdd     pbias   sa2     vdd
+    MX1   pfet_01v8_lvt  10     1     2   sa1     vref    fa      sa1
     MX2   pfet_01v8_lvt  10     1     2   sa2     aza     fb      sa2
     DX    pfet_01v8_lvt  10     1     2   vdd     vdd     vdd     vdd
     M3    pfet_01v8      10     2     2   vdd     da      pa      vdd
@@ -39,10 +39,10 @@ set transistors {
     MP22  pfet_01v8      2      2     1   vdd     kb      gb      vdd
     M7    nfet_01v8      10     2     2   da      ga      fa      vss
     M8    nfet_01v8      10     2     2   out     gb      fb      vss
-    M9    nfet_01v8      2      2     17  fa      nsink   na      vss
-    M10   nfet_01v8      2      2     17  fb      nsink   nb      vss
+    M9    nfet_01v8      4      4     17  fa      nsink   na      vss
+    M10   nfet_01v8      4      4     17  fb      nsink   nb      vss
     MB4   nfet_01v8      2      1     1   vcp     nbias   vss     vss
-    MB6   nfet_01v8      2      2     4   nsink   nsink   nsr     vss
+    MB6   nfet_01v8      4      4     4   nsink   nsink   nsr     vss
     MQ11  nfet_01v8_lvt  4      1     1   ga      lsa     ta      vss
     MQ12  nfet_01v8_lvt  4      1     1   ka      lsr     ta      vss
     MQ13  nfet_01v8      2      1     1   ta      nbias   vss     vss
@@ -133,7 +133,7 @@ set resistors {
     RS2   1      9.4    1   nb      vss
     RB6   1      39.95  2   nsr     vss
     RR    0.5    280    12  vfr     vss
-    RA    0.35   550    22  sa1     sa2
+    RA    0.35   620    22  sa1     sa2
 }
 
 # ----------------------------------------------------------------------------
@@ -146,7 +146,7 @@ set rows [list \
         [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ23]] \
     [list load_p p {MB3 MB5 MB5 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1
         MP11 MP12 ML2 MF2 MP21 MP22}] \
-    [list tail_p p [concat [lrepeat 12 MT] MA0 DX MX1 MX2 MX2 MX1 DX MA1 \
+    [list tail_p p [concat [lrepeat 12 MT] MA0 MA0 DX MX1 MX2 MX2 MX1 DX MA1 MA1 \
         [lrepeat 12 MT]]] \
     [list pair_p p [concat DP [lrepeat 4 M1 M2 M2 M1 M2 M1 M1 M2] DP]] \
     [list switch_n n {MIN0 MSN0 MRN0 MIN1 MSN1 MRN1 MIN2 MSN2 MRN2 MIN3 MSN3
@@ -699,7 +699,12 @@ foreach channel [array names channel_nets] {
     }
 }
 
+# The OTA no longer uses vaz, so its port is a labelled piece of spine in
+# the lowest channel.
 foreach net $spine_nets {
+    if {![info exists spine_y($net)]} {
+        set spine_y($net) [expr {$channel_y(resistor.below) + 1.0}]
+    }
     set ys [lsort -real $spine_y($net)]
     set sx $spine_at($net)
     rect metal4 [expr {$sx - 0.2}] [expr {[lindex $ys 0] - 0.4}] [expr {$sx + 0.2}] [expr {[lindex $ys end] + 0.4}]

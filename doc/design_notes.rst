@@ -339,8 +339,8 @@ come from the extracted layout unless a note says otherwise.
    The first extracted core gave 58.8 degrees of integrate-phase margin at
    tt (loop, 20 pF) against 94.5 degrees on the schematic, and 64.7 degrees
    with every extracted wire capacitance removed, so the wiring was not the
-   cause. The sinks M9 and M10 (nf = 17, 2 um fingers), MB6 and MB5 had been
-   drawn as fewer, wider fingers, and the kit's models are binned by finger
+   cause. The sinks M9 and M10 (then nf = 17 with 2 um fingers), MB6 and MB5
+   had been drawn as fewer, wider fingers, and the kit's models are binned by finger
    width, so different binned devices were simulated. Every unit now keeps
    the schematic's finger width, and the margin is 90.7 degrees at tt.
 
@@ -377,3 +377,14 @@ come from the extracted layout unless a note says otherwise.
    schematic (noise bench), and 5.89 pF at ss_cold, which the trim must take
    back near the bottom of its range. The trim procedure measures C_F, so
    the layout was not changed for it.
+
+3.8 Offset from control lines beside az
+   The first extracted core read -235 uV to -165 uV of offset after
+   autozero at tt (offset bench, 40 samples) against -7 uV to 1 uV on the
+   schematic. C_OFF's node az ran beside azin (2.3 fF), rstd (1.4 fF) and,
+   along the stubs of SW_AZ, out (3.7 fF). A 2 fF kick of 1.8 V on 0.5 pF
+   moves az by 7 mV, about 120 uV at the input through the gain ratio of 60.
+   The switch rows now lie next to the MIM area, the az and we spines stand
+   where no stub runs under them, and the tracks nearest each row carry vss,
+   az, vref, vdd, we and out. With the OTA of L = 4 sinks the offset row reads
+   -70 uV at tt (3 sigma, extracted) against 8 uV on the schematic.

@@ -161,8 +161,8 @@ set rows [list \
 # MIM area: C_F0, trim units, C_OFF and a dummy ring on a 6.8 x 5.4 um grid
 # ----------------------------------------------------------------------------
 # Trim columns hold one bit each, units from the bottom and dummies above.
-# Column lines on metal4 leave through the bottom ring unit, which is shorted
-# onto the bit net for that purpose.
+# Each bit's metal4 column line drops to a via4 below its first unit and
+# leaves over the ring on metal5, so every ring unit can stay on vss.
 
 set unit_w        3.72
 set cf0_w         44.79
@@ -285,12 +285,6 @@ proc resistor_pitch {w} { return [expr {$w + 1.6}] }
 proc resistor_body {w l segments} {
     set extra [expr {$w == 0.5 ? -0.175 : 0.16}]
     return [ongrid [expr {$l / $segments - $extra}]]
-}
-
-proc resistor_height {name} {
-    global resistor
-    lassign $resistor($name) w l segments
-    return [expr {[resistor_body $w $l $segments] + 4.32}]
 }
 
 
@@ -455,6 +449,12 @@ foreach row $rows {
     set y [expr {$row_y + $height + 0.6}]
     set channel_y($rowname.above) $y
     set y [expr {$y + [channel_height $rowname.above]}]
+}
+
+foreach {name model w l units s g d b} $transistors {
+    if {$placed($name) != $units} {
+        error "$name: $placed($name) units placed, $units in the table"
+    }
 }
 
 

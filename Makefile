@@ -42,7 +42,7 @@ build/gds/integrator.gds: layout/integrator.tcl
 	@test -s $@ || { tail -20 $(@D)/integrator.log; exit 1; }
 
 plot: build/gds/integrator.gds
-	$(PYTHON_EXE) layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim

@@ -130,3 +130,87 @@ with what was done about it.
        linearly from +5.13 mV to -5.16 mV, compressed by 6% at the ends.
      - offset at ss_cold (az_out_v); the DC sweep was run once outside CI
        and is not a row
+
+3. Review of the first cut
+--------------------------
+
+The first cut was run whole on a clean clone (``make test`` at tt, ss_cold
+and ff_hot) and read as netlists. The table gives each case found there with
+the figures of that run, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ss_cold, 20 pF, code 32: when hold fell at tick 38 the buffer-side
+       plates returned to vbp from the hold common mode and kicked it by
+       -75 mV or +65 mV. About 1 mV was left at V0 with the sign of the last
+       result, so inl read 0.247% and the 1 nF gain error 0.82%.
+     - blocks inl and gain_error
+     - FIX13
+     - COVER13
+   * - 14
+     - ff_hot: the noise bench referred its figure through the gain at code
+       32 (4.39 pF), so 8.65 pA read stood for about 9.5 pA at the trimmed
+       5.00 pF, and the CMFB's switched-capacitor noise was not counted.
+     - noise judged at the wrong gain
+     - FIX14
+     - COVER14
+   * - 15
+     - ff_hot, 40 samples: the offset before autozero had a sigma of
+       1.54 mV, and the low end of the autozero window lay 2.7 sigma below
+       the mean of az.
+     - yield of the offset row
+     - FIX15
+     - COVER15
+   * - 16
+     - ss_cold: vbp still moved by 0.97 mV between 10 us and 20 us after en,
+       while the first conversion after wake-up was delivered as valid.
+     - first conversion after wake-up
+     - FIX16
+     - COVER16
+   * - 17
+     - tt, 1 nF, code 32: we sat about 0.2 mV below its autozero level in
+       the window, C_dl followed it, and a step of current read 3.6%, 0.9%
+       and 0.2% low over the next conversions.
+     - calibration and settling with 1 nF
+     - The mechanism is written into the design notes (1.41). The trim stays
+       picked with the electrode in use, and the model carries the term.
+     - ``make memory`` (doc/records/memory.md); the model bench comes with
+       the model
+   * - 18
+     - The whole ``make test`` took about 49 minutes on 8 cores, and the
+       1 nF trim alone 36 minutes at tt.
+     - CI time with extraction
+     - The trim's runs of one step are independent and run side by side,
+       each current in its own run (design note 1.42).
+     - bench times in the design notes, section 2
+   * - 19
+     - Four schematics were written by a program from size tables.
+     - maintenance
+     - The sheets are the sources, each size's reason is beside its device,
+       and the writer and its generators are removed.
+     - ``make cells`` builds every netlist from the sheets
+   * - 20
+     - Every corner: the OTA's two gain-boost loops and the buffer's
+       common-mode loop had no bench.
+     - stability not shown
+     - A fold-node current step for the boosters (equal steps into both fold
+       nodes, so the main loop stays still), and a common-mode bench for the
+       CMFB, each with a project row.
+     - boost_loop (boost_loop_overshoot), COVER20
+   * - 21
+     - Every corner, 1 nF: SW_XS had no dummies, against the requirement of
+       compensated reset and autozero switches.
+     - requirement
+     - Half-size dummies on both sides of SW_XS. The zero reading with 1 nF
+       at tt moved only from +0.498 mV to +0.488 mV, so the electrode's
+       memory sets it (17), not the switch.
+     - ``make memory`` (zero_mv with each electrode at every corner), trim
+       (trim_zero_mv)

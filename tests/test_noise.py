@@ -79,19 +79,42 @@ def test_bad_input_fails(freq, density, period):
 
 from ammeter import noise_post  # noqa: E402
 
+KELVIN = 300.15
+FIVE_PF_OHMS = 1 / (2 * math.pi * 1e3 * 5e-12)
+CMFB = ((25e-15, 80.0), (25e-15, 80.0))
+
+
+def write_table(path, density, grid=GRID):
+    with open(path, "w") as table:
+        for f in grid:
+            table.write(f" {f:.6e}  {math.sqrt(density(f)):.6e}\n")
+
 
 def write_case(
-    folder, integrator_density, buffer_density, ohms=1 / (2 * math.pi * 1e3 * 5e-12), sampled=((1e-12, 1e6),)
+    folder,
+    integrator_density,
+    buffer_density,
+    electrode_density=lambda f: 0.0,
+    ohms=FIVE_PF_OHMS,
+    sampled=((1e-12, 1e6),),
+    cmfb=CMFB,
 ):
-    with open(folder / "noise_integrator.txt", "w") as table:
-        for f in GRID:
-            table.write(f" {f:.6e}  {math.sqrt(integrator_density(f)):.6e}\n")
-    with open(folder / "noise_buffer.txt", "w") as table:
-        for f in GRID:
-            table.write(f" {f:.6e}  {math.sqrt(buffer_density(f)):.6e}\n")
+    write_table(folder / "noise_integrator.txt", integrator_density)
+    write_table(folder / "noise_electrode.txt", electrode_density)
+    write_table(folder / "noise_buffer.txt", buffer_density)
     lines = [f"noise_transfer 1000 {ohms:.6e}"]
     lines += [f"noise_sampled {capacitance:.6e} {ratio}" for capacitance, ratio in sampled]
+    lines += [f"noise_cmfb {capacitance:.6e} {ratio}" for capacitance, ratio in cmfb]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def white_on_5pf(current):
+    return lambda f: current / (2 * math.pi * f * 5e-12) ** 2
+
+
+def cmfb_bound(rows=CMFB, kelvin=KELVIN):
+    variance = sum(1.380649e-23 * kelvin / capacitance / ratio**2 for capacitance, ratio in rows)
+    return math.sqrt(variance) / 20e6
 
 
 @pytest.fixture(autouse=True)
@@ -101,59 +124,117 @@ def room_temperature(monkeypatch):
 
 def test_post_refers_integrator_noise_to_the_input(tmp_path, monkeypatch, capsys):
     # 1e-26 A^2/Hz white on 5 pF: sqrt(S / 2T) = 7.07 pA
-    write_case(tmp_path, lambda f: 1e-26 / (2 * math.pi * f * 5e-12) ** 2, lambda f: 0.0)
+    write_case(tmp_path, white_on_5pf(1e-26), lambda f: 0.0, cmfb=((25e-15, 1e9),))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_post.main() == 0
     printed = capsys.readouterr().out
     value = float(printed.split("noise_pa = ")[1].split()[0])
     assert value == pytest.approx(7.07, rel=0.01)
+    assert float(printed.split("noise_integrator_pa = ")[1].split()[0]) == pytest.approx(7.07, rel=0.01)
+    assert float(printed.split("noise_electrode_pa = ")[1].split()[0]) == pytest.approx(0.0, abs=1e-3)
     assert "noise_cf_pf = 5.0000" in printed
+
+
+def test_post_transfer_sets_the_gain(tmp_path):
+    # the same output noise read at C_F = 2.5 pF is half the input current
+    write_case(tmp_path, white_on_5pf(1e-26), lambda f: 0.0, cmfb=((25e-15, 1e9),))
+    _, full, _ = noise_post.input_referred(str(tmp_path))
+    write_case(tmp_path, white_on_5pf(1e-26), lambda f: 0.0, ohms=2 * FIVE_PF_OHMS, cmfb=((25e-15, 1e9),))
+    _, half, feedback = noise_post.input_referred(str(tmp_path))
+    assert feedback == pytest.approx(2.5e-12, rel=1e-4)
+    assert half["integrator"] / full["integrator"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_post_splits_the_electrode_off(tmp_path):
+    # a quarter of the power from the electrode: 3.54 pA of it, 6.12 pA of circuit
+    write_case(tmp_path, white_on_5pf(1e-26), lambda f: 0.0, electrode_density=white_on_5pf(0.25e-26))
+    total, parts, _ = noise_post.input_referred(str(tmp_path))
+    assert parts["electrode"] == pytest.approx(3.536e-12, rel=0.01)
+    assert parts["integrator"] == pytest.approx(6.124e-12, rel=0.01)
+    assert math.hypot(parts["electrode"], parts["integrator"]) == pytest.approx(7.07e-12, rel=0.01)
 
 
 def test_post_adds_buffer_in_quadrature(tmp_path):
     # 100 uV rms of buffer output is 5 pA at 20 MOhm; 1e-15 V^2/Hz over 10 MHz
     write_case(
         tmp_path,
-        lambda f: 1e-26 / (2 * math.pi * f * 5e-12) ** 2,
+        white_on_5pf(1e-26),
         lambda f: 1e-15 if f < 1e7 else 1e-15 * (1e7 / f) ** 20,
     )
     total, parts, _ = noise_post.input_referred(str(tmp_path))
     assert parts["buffer"] == pytest.approx(5e-12, rel=0.02)
-    assert total == pytest.approx(math.hypot(7.07e-12, 5e-12), rel=0.02)
-
-
-def test_post_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert noise_post.main() == 1
-    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
-    (tmp_path / "noise_buffer.txt").write_text("1e3 1e-9 extra\n")
-    assert noise_post.main() == 1
-    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
-    (tmp_path / "run.log").write_text("noise_transfer 1000 -5\n")
-    assert noise_post.main() == 1
+    expected = math.sqrt(7.07e-12**2 + 5e-12**2 + cmfb_bound() ** 2)
+    assert total == pytest.approx(expected, rel=0.02)
 
 
 def test_post_adds_sampled_ktc_by_its_ratio(tmp_path):
     # two 4 pF holds at 300.15 K: 45.5 uV, 2.28 pA at 20 MOhm; 0.5 pF over 60 adds 0.08 pA
     write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(4e-12, 1), (4e-12, 1), (0.5e-12, 60)])
     total, parts, _ = noise_post.input_referred(str(tmp_path))
-    holds = 2 * 1.380649e-23 * 300.15 / 4e-12
-    offset = 1.380649e-23 * 300.15 / 0.5e-12 / 3600
+    holds = 2 * 1.380649e-23 * KELVIN / 4e-12
+    offset = 1.380649e-23 * KELVIN / 0.5e-12 / 3600
     assert parts["sampled"] == pytest.approx(math.sqrt(holds + offset) / 20e6, rel=1e-3)
-    assert total == pytest.approx(2.28e-12, rel=0.01)
+    assert total == pytest.approx(math.hypot(2.28e-12, cmfb_bound()), rel=0.01)
+
+
+def test_post_bounds_the_cmfb(tmp_path):
+    # two 25 fF capacitors at 27 C over a ratio of 80: 7.2 uV, 0.36 pA
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0)
+    total, parts, _ = noise_post.input_referred(str(tmp_path))
+    assert parts["cmfb"] == pytest.approx(0.3596e-12, rel=0.01)
+    assert parts["cmfb"] == pytest.approx(cmfb_bound(), rel=1e-3)
 
 
 def test_post_ratio_divides_not_multiplies(tmp_path):
-    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(0.5e-12, 60)])
-    small, _, _ = noise_post.input_referred(str(tmp_path))
-    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(0.5e-12, 1)])
-    large, _, _ = noise_post.input_referred(str(tmp_path))
-    assert large / small == pytest.approx(60.0, rel=1e-6)
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(0.5e-12, 60)], cmfb=[(25e-15, 40)])
+    _, small, _ = noise_post.input_referred(str(tmp_path))
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(0.5e-12, 1)], cmfb=[(25e-15, 80)])
+    _, large, _ = noise_post.input_referred(str(tmp_path))
+    assert large["sampled"] / small["sampled"] == pytest.approx(60.0, rel=1e-6)
+    assert small["cmfb"] / large["cmfb"] == pytest.approx(2.0, rel=1e-6)
 
 
-def test_post_fails_without_temperature_or_sampled_lines(tmp_path, monkeypatch):
+def test_post_temperature_scales_ktc(tmp_path, monkeypatch):
+    write_case(tmp_path, lambda f: 0.0, lambda f: 0.0, sampled=[(4e-12, 1)])
+    cold, _, _ = noise_post.input_referred(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    hot, _, _ = noise_post.input_referred(str(tmp_path))
+    assert hot / cold == pytest.approx(math.sqrt(343.15 / 300.15), rel=1e-6)
+
+
+def test_post_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
+    assert noise_post.main() == 0
+    (tmp_path / "noise_buffer.txt").write_text("1e3 1e-9 extra\n")
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
+    (tmp_path / "noise_electrode.txt").unlink()
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20)
+    (tmp_path / "run.log").write_text("noise_transfer 1000 -5\n")
+    assert noise_post.main() == 1
+
+
+def test_post_fails_when_the_electrode_exceeds_the_total(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 0.0, electrode_density=lambda f: 2e-20)
+    assert noise_post.main() == 1
+
+
+def test_post_fails_on_unequal_grids(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 0.0)
+    write_table(tmp_path / "noise_electrode.txt", lambda f: 1e-21, grid=GRID[:-1])
+    assert noise_post.main() == 1
+
+
+def test_post_fails_without_temperature_sampled_or_cmfb_lines(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, sampled=())
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, cmfb=())
     assert noise_post.main() == 1
     write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, sampled=[(4e-12, 1)])
     assert noise_post.main() == 0
@@ -161,4 +242,6 @@ def test_post_fails_without_temperature_or_sampled_lines(tmp_path, monkeypatch):
     assert noise_post.main() == 1
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, sampled=[(-4e-12, 1)])
+    assert noise_post.main() == 1
+    write_case(tmp_path, lambda f: 1e-20, lambda f: 1e-20, cmfb=[(25e-15, 0.5)])
     assert noise_post.main() == 1

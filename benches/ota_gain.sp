@@ -35,7 +35,7 @@ xch1   out 0 sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 save v(out)
 set lowest = 1e3
 
-foreach level 0.30 0.55 0.80 1.05 1.30
+foreach level 0.30 0.40 0.55 0.80 1.05 1.20 1.30
   alter vlevel dc = $level
   op
   ac lin 1 0.1 0.1

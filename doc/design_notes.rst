@@ -293,3 +293,68 @@ so they are upper figures.
 The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the
 time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
+
+3. Noise and autozero window
+----------------------------
+
+Each failure below was seen in a simulation of the schematic while the
+OTA's noise and its autozero window were reworked. The figures come from
+``signoff sim signoff/ammeter.toml BENCH --corner CORNER`` on the schematic.
+
+3.1 Noise referred through the untrimmed gain
+   The noise bench ran at code 32, where C_F is 4.39 pF at ff_hot and
+   5.65 pF at ss_cold, and referred its figure through that gain. It read
+   8.65 pA at ff_hot where the trimmed part reads about 9.5 pA. The bench
+   now measures C_F at codes 0 and 63, takes the code the law gives and its
+   two neighbours, and keeps the one nearest 5.00 pF. It picks codes 32, 14
+   and 56 at tt, ss_cold and ff_hot, with C_F of 5.00 pF, 5.02 pF and
+   5.00 pF.
+
+3.2 Noise probed beyond the hold switch
+   Probed as out against vbp, the integrate phase showed a flat output
+   density of about 25 nV/rtHz from 1 MHz to 20 MHz, and the integrator part
+   read 8.28 pA at tt. Above the corner of the s1 and sb1 switches with
+   C_H1, the noise of out does not reach the held voltage. The bench now
+   probes across C_H1 (a1 against b1), which reads 7.02 pA on the same
+   circuit. The switches' own noise in that probe (1.2 pA) is part of the
+   hold kT/C that the post script adds again, so it is counted twice and is
+   left in as margin.
+
+3.3 Flicker noise of the folding sinks
+   Across C_H1, M9 and M10 still carried 2.6 pA each at tt, more than half
+   of it flicker noise of the L = 2 devices between 1 kHz and 100 kHz, where
+   the 20 pF electrode raises the noise gain to about 5. The sinks are now
+   17 units of W = 4, L = 4 (same W/L, four times the area), and the
+   sink reference MB6 follows. Each sink reads 1.9 pA and the phase margin
+   stays above 77 degrees.
+
+3.4 Autozero window at ff_hot
+   With the auxiliary pair referred to vaz (0.557 V at ff_hot), az rested
+   0.27 V above the lowest output at which the OTA keeps its gain. A
+   static sweep of an offset in series with the inverting input corrected
+   only +4 mV on that side at ff_hot, 2.7 sigma of the 1.51 mV seen over 40
+   mismatch samples. On the other side at ss_cold the auxiliary pair ran
+   out of current at 7.5 mV, where MX2 was cut off and all of the 1 uA tail
+   current flowed through RA. MX1 is now referred to inp (vref), which lies
+   near the middle of the OTA's output range at every corner, and MA0 and
+   MA1 carry two pbias units each, with RA lengthened to 620 um to keep the
+   gain ratio near 60 (60.4, 55.2 and 64.2 at tt, ss_cold and ff_hot). The
+   vaz pin of the OTA is no longer used.
+
+3.5 Variants not taken
+   The input pair at L = 2 lowered the offset sigma before autozero from
+   1.51 mV to 1.24 mV at ff_hot, but its gate capacitance raised the noise
+   gain and the integrator part by 0.4 pA. The mirror at W = 40, L = 4 raised
+   the noise at tt from 6.6 pA to 7.2 pA, mostly through the bias share, and
+   cut the phase margin to 73 degrees at ff_hot. A lower fold level (RR at
+   W = 0.69) raised the open-loop gain at 0.30 V and ff_hot only from 76 dB
+   to 81 dB and left the sinks 14 mV from triode.
+
+3.6 Open-loop gain at the ends of the output range
+   The ota_gain bench reads at least 91.6 dB at tt, 88.5 dB at ss_cold and
+   77.7 dB at ff_hot, against 90 dB from 0.30 V to 1.30 V. At ff_hot the
+   fold nodes sit at 0.22 V, so the NMOS cascode leaves saturation below
+   about 0.31 V. At ss_cold the PMOS cascode is short of headroom at 1.30 V.
+   The gain is above 97 dB from 0.40 V to 1.20 V at every corner, which
+   covers the trimmed output swing. The OTA missed the row in the same way
+   before the changes above (75.5 dB and 85.1 dB), and it is not fixed yet.

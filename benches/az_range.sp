@@ -79,7 +79,7 @@ let own = v(we) - v(vref)
 set own_text = "$&own"
 
 * ----------------------------------------------------------------------------
-* Both ends of the window, 0.25 mV steps
+* Both ends of the window, 0.5 mV steps
 * ----------------------------------------------------------------------------
 
 * The offset left is read once at zero, then outward on each side until it
@@ -91,7 +91,7 @@ foreach side 0 1 -1
   set last_offset = 0
   set last_az = 0
   while $inside eq 1
-    let shift = $side*$step*0.25e-3
+    let shift = $side*$step*0.5e-3
     set shift_text = "$&shift"
     alter vos dc = $shift_text
     alter vazi dc = $supply_text
@@ -112,7 +112,7 @@ foreach side 0 1 -1
       set residual_zero = "$&residual"
       set inside = 0
     else
-      if abs(residual - $residual_zero) gt 20e-6 or $step gt 80
+      if abs(residual - $residual_zero) gt 20e-6 or $step gt 40
         set inside = 0
       else
         set last_offset = "$shift_text"

@@ -358,3 +358,62 @@ OTA's noise and its autozero window were reworked. The figures come from
    The gain is above 97 dB from 0.40 V to 1.20 V at every corner, which
    covers the trimmed output swing. The OTA missed the row in the same way
    before the changes above (75.5 dB and 85.1 dB), and it is not fixed yet.
+
+3.7 Figures after the changes
+   The table below gives the figures of the reworked OTA, each from one
+   ``signoff sim`` run of the schematic at the corner named. The offset
+   figures come from 40 mismatch samples at codes 0 and 63, which agree to
+   within 0.3 uV. The margin is the distance from the mean offset before
+   autozero to the nearer end of the window, in units of its sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise_pa (code picked)
+     - 7.52 pA (32)
+     - 6.83 pA (14)
+     - 8.41 pA (56)
+   * - electrode, integrator circuit
+     - 3.69 pA, 5.61 pA
+     - 3.39 pA, 5.03 pA
+     - 4.04 pA, 6.32 pA
+   * - buffer, sampled kT/C, CMFB bound
+     - 2.47 pA, 2.28 pA, 0.36 pA
+     - 2.32 pA, 2.06 pA, 0.37 pA
+     - 2.76 pA, 2.59 pA, 0.35 pA
+   * - offset before autozero, mean and sigma
+     - -0.25 mV, 1.53 mV
+     - -0.26 mV, 1.56 mV
+     - -0.24 mV, 1.53 mV
+   * - az_range window
+     - -9.0 mV to +14.5 mV
+     - -10.0 mV to +12.0 mV
+     - -8.0 mV to +13.5 mV
+   * - window margin
+     - 5.7 sigma
+     - 6.3 sigma
+     - 5.1 sigma
+   * - offset after autozero, mean +- 3 sigma
+     - -5.8 uV to +6.7 uV
+     - -4.7 uV to +5.2 uV
+     - -9.2 uV to +7.6 uV
+   * - integrator phase margin, 20 pF and 1 nF
+     - 83.8 deg
+     - 92.7 deg
+     - 77.9 deg
+   * - autozero loop phase margin
+     - 89.7 deg
+     - 89.8 deg
+     - 89.6 deg
+   * - least open-loop gain, 0.30 V to 1.30 V
+     - 91.6 dB
+     - 88.5 dB
+     - 77.7 dB
+
+   Of the ff_hot noise figure, about 2.4 pA is the noise of vbp itself,
+   found by holding the buffer-side plate of C_H1 on a quiet source in a
+   private run of the same circuit.

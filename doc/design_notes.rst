@@ -364,7 +364,10 @@ OTA's noise and its autozero window were reworked. The figures come from
    ``signoff sim`` run of the schematic at the corner named. The offset
    figures come from 40 mismatch samples at codes 0 and 63, which agree to
    within 0.3 uV. The margin is the distance from the mean offset before
-   autozero to the nearer end of the window, in units of its sigma.
+   autozero to the nearer end of the window, in units of its sigma. Of the
+   ff_hot noise figure, about 2.4 pA is the noise of vbp itself, found by
+   holding the buffer-side plate of C_H1 on a quiet source in a private run
+   of the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +416,3 @@ OTA's noise and its autozero window were reworked. The figures come from
      - 91.6 dB
      - 88.5 dB
      - 77.7 dB
-
-   Of the ff_hot noise figure, about 2.4 pA is the noise of vbp itself,
-   found by holding the buffer-side plate of C_H1 on a quiet source in a
-   private run of the same circuit.

@@ -359,7 +359,16 @@ OTA's noise and its autozero window were reworked. The figures come from
    covers the trimmed output swing. The OTA missed the row in the same way
    before the changes above (75.5 dB and 85.1 dB), and it is not fixed yet.
 
-3.7 Figures after the changes
+3.7 Side effect on the 1 nF electrode
+   With az resting at vref, the OTA output moves by a few millivolts in
+   place of about 0.2 V when reset closes after autozero, so far less charge
+   reaches the 1 nF electrode. The trim bench at ss_cold with 1 nF now reads
+   a gain error of 0.35% at code 8 (0.82% before) and a zero reading of
+   -0.07 mV (+1.80 mV before). The inl bench reads 0.246% at ss_cold and
+   0.051% at ff_hot, as before, and the chain at tt reads 55.9 uA of supply
+   current. trim was run only at ss_cold with 1 nF.
+
+3.8 Figures after the changes
    The table below gives the figures of the reworked OTA, each from one
    ``signoff sim`` run of the schematic at the corner named. The offset
    figures come from 40 mismatch samples at codes 0 and 63, which agree to

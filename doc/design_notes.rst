@@ -328,14 +328,146 @@ The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the
 time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
 
-3. Drawing the integrator
+3. Noise and autozero window
+----------------------------
+
+Each failure below was seen in a simulation of the schematic while the
+OTA's noise and its autozero window were reworked. The figures come from
+``signoff sim signoff/ammeter.toml BENCH --corner CORNER`` on the schematic.
+
+3.1 Noise referred through the untrimmed gain
+   The noise bench ran at code 32, where C_F is 4.39 pF at ff_hot and
+   5.65 pF at ss_cold, and referred its figure through that gain. It read
+   8.65 pA at ff_hot where the trimmed part reads about 9.5 pA. The bench
+   now measures C_F at codes 0 and 63, takes the code the law gives and its
+   two neighbours, and keeps the one nearest 5.00 pF. It picks codes 32, 14
+   and 56 at tt, ss_cold and ff_hot, with C_F of 5.00 pF, 5.02 pF and
+   5.00 pF.
+
+3.2 Noise probed beyond the hold switch
+   Probed as out against vbp, the integrate phase showed a flat output
+   density of about 25 nV/rtHz from 1 MHz to 20 MHz, and the integrator part
+   read 8.28 pA at tt. Above the corner of the s1 and sb1 switches with
+   C_H1, the noise of out does not reach the held voltage. The bench now
+   probes across C_H1 (a1 against b1), which reads 7.02 pA on the same
+   circuit. The switches' own noise in that probe (1.2 pA) is part of the
+   hold kT/C that the post script adds again, so it is counted twice and is
+   left in as margin.
+
+3.3 Flicker noise of the folding sinks
+   Across C_H1, M9 and M10 still carried 2.6 pA each at tt, more than half
+   of it flicker noise of the L = 2 devices between 1 kHz and 100 kHz, where
+   the 20 pF electrode raises the noise gain to about 5. The sinks are now
+   17 units of W = 4, L = 4 (same W/L, four times the area), and the
+   sink reference MB6 follows. Each sink reads 1.9 pA and the phase margin
+   stays above 77 degrees.
+
+3.4 Autozero window at ff_hot
+   With the auxiliary pair referred to vaz (0.557 V at ff_hot), az rested
+   0.27 V above the lowest output at which the OTA keeps its gain. A
+   static sweep of an offset in series with the inverting input corrected
+   only +4 mV on that side at ff_hot, 2.7 sigma of the 1.51 mV seen over 40
+   mismatch samples. On the other side at ss_cold the auxiliary pair ran
+   out of current at 7.5 mV, where MX2 was cut off and all of the 1 uA tail
+   current flowed through RA. MX1 is now referred to inp (vref), which lies
+   near the middle of the OTA's output range at every corner, and MA0 and
+   MA1 carry two pbias units each, with RA lengthened to 620 um to keep the
+   gain ratio near 60 (60.4, 55.2 and 64.2 at tt, ss_cold and ff_hot). The
+   vaz pin of the OTA is no longer used.
+
+3.5 Variants not taken
+   The input pair at L = 2 lowered the offset sigma before autozero from
+   1.51 mV to 1.24 mV at ff_hot, but its gate capacitance raised the noise
+   gain and the integrator part by 0.4 pA. The mirror at W = 40, L = 4 raised
+   the noise at tt from 6.6 pA to 7.2 pA, mostly through the bias share, and
+   cut the phase margin to 73 degrees at ff_hot. A lower fold level (RR at
+   W = 0.69) raised the open-loop gain at 0.30 V and ff_hot only from 76 dB
+   to 81 dB and left the sinks 14 mV from triode.
+
+3.6 Open-loop gain at the ends of the output range
+   The ota_gain bench reads at least 91.6 dB at tt, 88.5 dB at ss_cold and
+   77.7 dB at ff_hot, against 90 dB from 0.30 V to 1.30 V. At ff_hot the
+   fold nodes sit at 0.22 V, so the NMOS cascode leaves saturation below
+   about 0.31 V. At ss_cold the PMOS cascode is short of headroom at 1.30 V.
+   The gain is above 97 dB from 0.40 V to 1.20 V at every corner, which
+   covers the trimmed output swing. The OTA missed the row in the same way
+   before the changes above (75.5 dB and 85.1 dB), and it is not fixed yet.
+
+3.7 Side effect on the 1 nF electrode
+   With az resting at vref, the OTA output moves by a few millivolts in
+   place of about 0.2 V when reset closes after autozero, so far less charge
+   reaches the 1 nF electrode. The trim bench at ss_cold with 1 nF now reads
+   a gain error of 0.35% at code 8 (0.82% before) and a zero reading of
+   -0.07 mV (+1.80 mV before). The inl bench reads 0.246% at ss_cold and
+   0.051% at ff_hot, as before, and the chain at tt reads 55.9 uA of supply
+   current. trim was run only at ss_cold with 1 nF.
+
+3.8 Figures after the changes
+   The table below gives the figures of the reworked OTA, each from one
+   ``signoff sim`` run of the schematic at the corner named. The offset
+   figures come from 40 mismatch samples at codes 0 and 63, which agree to
+   within 0.3 uV. The margin is the distance from the mean offset before
+   autozero to the nearer end of the window, in units of its sigma. Of the
+   ff_hot noise figure, about 2.4 pA is the noise of vbp itself, found by
+   holding the buffer-side plate of C_H1 on a quiet source in a private run
+   of the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise_pa (code picked)
+     - 7.52 pA (32)
+     - 6.83 pA (14)
+     - 8.41 pA (56)
+   * - electrode, integrator circuit
+     - 3.69 pA, 5.61 pA
+     - 3.39 pA, 5.03 pA
+     - 4.04 pA, 6.32 pA
+   * - buffer, sampled kT/C, CMFB bound
+     - 2.47 pA, 2.28 pA, 0.36 pA
+     - 2.32 pA, 2.06 pA, 0.37 pA
+     - 2.76 pA, 2.59 pA, 0.35 pA
+   * - offset before autozero, mean and sigma
+     - -0.25 mV, 1.53 mV
+     - -0.26 mV, 1.56 mV
+     - -0.24 mV, 1.53 mV
+   * - az_range window
+     - -9.0 mV to +14.5 mV
+     - -10.0 mV to +12.0 mV
+     - -8.0 mV to +13.5 mV
+   * - window margin
+     - 5.7 sigma
+     - 6.3 sigma
+     - 5.1 sigma
+   * - offset after autozero, mean +- 3 sigma
+     - -5.8 uV to +6.7 uV
+     - -4.7 uV to +5.2 uV
+     - -9.2 uV to +7.6 uV
+   * - integrator phase margin, 20 pF and 1 nF
+     - 83.8 deg
+     - 92.7 deg
+     - 77.9 deg
+   * - autozero loop phase margin
+     - 89.7 deg
+     - 89.8 deg
+     - 89.6 deg
+   * - least open-loop gain, 0.30 V to 1.30 V
+     - 91.6 dB
+     - 88.5 dB
+     - 77.7 dB
+
+4. Drawing the integrator
 ------------------------
 
 Each failure below was met while the integrator core was drawn in
 layout/integrator.tcl and checked with signoff/integrator.toml. The figures
 come from the extracted layout unless a note says otherwise.
 
-3.1 Phase margin lost to the model bins
+4.1 Phase margin lost to the model bins
    The first extracted core gave 58.8 degrees of integrate-phase margin at
    tt (loop, 20 pF) against 94.5 degrees on the schematic, and 64.7 degrees
    with every extracted wire capacitance removed, so the wiring was not the
@@ -344,33 +476,33 @@ come from the extracted layout unless a note says otherwise.
    width, so different binned devices were simulated. Every unit now keeps
    the schematic's finger width, and the margin is 90.7 degrees at tt.
 
-3.2 MIM units too close
+4.2 MIM units too close
    A 6.0 um by 4.6 um grid broke the bottom plate spacing (capm.2b, 1.2 um)
    and the MIM to unrelated metal3 spacing (capm.11, 1.34 um). The grid is
    now 6.8 um by 5.4 um.
 
-3.3 Shorted ring units left in the netlist
+4.3 Shorted ring units left in the netlist
    The bit lines first left the MIM area through ring units shorted onto
    the bit net. lvs does not drop a shorted MIM, so it found extra
    capacitors on b0 to b5, out and az. Every ring unit now sits on vss, the
    bottom ring row is 1 um lower, and each exit rises through a via4 and
    passes over the ring on metal5.
 
-3.4 Open we strap
+4.4 Open we strap
    The metal5 strap of the lowest trim row lay below the metal5 plate over
    C_F0, so one unit of every bit had its top plate open. A metal5 bar now
    joins all straps.
 
-3.5 Resistor length read back short
+4.5 Resistor length read back short
    Magic reads the 0.5 um body of RR back from GDS 0.175 um shorter than
    drawn, where the other widths come back 0.16 um longer, and lvs found RR
    at 276 um against 280 um. Its segments are now drawn that much longer.
 
-3.6 Short tracks and spines
+4.6 Short tracks and spines
    Tracks and spines with one via fell under the metal3 and metal4 minimum
    area. Both now have a minimum length.
 
-3.7 Parasitic between MIM plates
+4.7 Parasitic between MIM plates
    Magic extracts a capacitance between the plates of every MIM in addition
    to the device itself, 1.5 fF on a 30 fF unit and 170 fF on C_F0. With the
    wiring, C_F at code 32 reads 5.25 pF at tt against 5.00 pF on the
@@ -378,7 +510,7 @@ come from the extracted layout unless a note says otherwise.
    back near the bottom of its range. The trim procedure measures C_F, so
    the layout was not changed for it.
 
-3.8 Offset from control lines beside az
+4.8 Offset from control lines beside az
    The first extracted core read -235 uV to -165 uV of offset after
    autozero at tt (offset bench, 40 samples) against -7 uV to 1 uV on the
    schematic. C_OFF's node az ran beside azin (2.3 fF), rstd (1.4 fF) and,

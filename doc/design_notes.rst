@@ -504,11 +504,12 @@ come from the extracted layout unless a note says otherwise.
 
 4.7 Parasitic between MIM plates
    Magic extracts a capacitance between the plates of every MIM in addition
-   to the device itself, 1.5 fF on a 30 fF unit and 170 fF on C_F0. With the
-   wiring, C_F at code 32 reads 5.25 pF at tt against 5.00 pF on the
-   schematic (noise bench), and 5.89 pF at ss_cold, which the trim must take
-   back near the bottom of its range. The trim procedure measures C_F, so
-   the layout was not changed for it.
+   to the device itself, 1.5 fF on a 30 fF unit and 170 fF on C_F0, which
+   the kit's MIM model already holds. With the wiring, C_F at code 32 reads
+   5.25 pF at tt against 5.00 pF on the schematic, and 5.90 pF at ss_cold.
+   The noise bench, which trims to its own C_F, picks code 24 at tt, 8 at
+   ss_cold and 45 at ff_hot on the extracted core. The trim procedure
+   measures C_F, so the layout was not changed for it.
 
 4.8 Offset from control lines beside az
    The first extracted core read -235 uV to -165 uV of offset after

@@ -508,8 +508,11 @@ come from the extracted layout unless a note says otherwise.
    the kit's MIM model already holds. With the wiring, C_F at code 32 reads
    5.25 pF at tt against 5.00 pF on the schematic, and 5.90 pF at ss_cold.
    The noise bench, which trims to its own C_F, picks code 24 at tt, 8 at
-   ss_cold and 45 at ff_hot on the extracted core. The trim procedure
-   measures C_F, so the layout was not changed for it.
+   ss_cold and 45 at ff_hot on the extracted core. At the fixed code 32 the
+   chain bench reads a full-scale error of 4.80% at tt (extracted), where the
+   schematic reads 0.35%, and about 4.4 points of that come from the double
+   count. The trim procedure measures C_F, so the layout was not changed for
+   it.
 
 4.8 Offset from control lines beside az
    The first extracted core read -235 uV to -165 uV of offset after

@@ -24,6 +24,14 @@ buffer: hold buffer at +20 nA then -20 nA, output common mode and held V1 - V0
 .csparam last1 = {tk0+(b1+69)*1u+0.7u}
 .csparam last2 = {tk0+(b2+69)*1u+0.7u}
 
+* The plate node is read as s0 and s1 start to fall. The second conversion
+* follows the first one's hold, so its plates return from the +20 nA hold
+* common mode.
+.csparam v0t1 = {tk0+(b1+5)*1u}
+.csparam v1t1 = {tk0+(b1+25)*1u}
+.csparam v0t2 = {tk0+(b2+5)*1u}
+.csparam v1t2 = {tk0+(b2+25)*1u}
+
 * ----------------------------------------------------------------------------
 * Supplies, references, bias
 * ----------------------------------------------------------------------------
@@ -105,7 +113,7 @@ cnp    outp   0      2p
 cnn    outn   0      2p
 
 .control
-save outp outn vcm xbuf.inp xbuf.inn vddb#branch
+save outp outn vcm vbp xbuf.vbx xbuf.vbq xbuf.inp xbuf.inn vddb#branch
 tran 100n 141.5u
 
 let ocm  = (v(outp) + v(outn))/2 - v(vcm)
@@ -122,6 +130,10 @@ let end_m20 = 1e9
 let ic_p20  = 1e9
 let ic_m20  = 1e9
 let i_buf   = 1e9
+let x0_c1   = 1e9
+let x1_c1   = 1e9
+let x0_c2   = 1e9
+let x1_c2   = 1e9
 
 * valid-time read
 meas tran cm_p20  find ocm  at=$&read1
@@ -136,9 +148,16 @@ meas tran ic_p20  avg icm     from=70.3u  to=71.25u
 meas tran ic_m20  avg icm     from=140.3u to=141.25u
 meas tran i_buf   avg i(vddb) from=1.25u  to=141.25u
 
+* plate node at V0 and V1
+meas tran x0_c1 find v(xbuf.vbx) at=$&v0t1
+meas tran x1_c1 find v(xbuf.vbx) at=$&v1t1
+meas tran x0_c2 find v(xbuf.vbx) at=$&v0t2
+meas tran x1_c2 find v(xbuf.vbx) at=$&v1t2
+
 let found = cm_p20 lt 1e8 and cm_m20 lt 1e8 and dif_p20 lt 1e8 and dif_m20 lt 1e8
 let found = found and end_p20 lt 1e8 and end_m20 lt 1e8
 let found = found and ic_p20 lt 1e8 and ic_m20 lt 1e8 and i_buf lt 1e8
+let found = found and x0_c1 lt 1e8 and x1_c1 lt 1e8 and x0_c2 lt 1e8 and x1_c2 lt 1e8
 
 * worst common-mode error by magnitude, with its sign
 let cm_error_mv = cm_p20*1e3
@@ -150,6 +169,8 @@ let vout_m20_mv  = dif_m20*1e3
 let settle_p20_mv = (dif_p20 - end_p20)*1e3
 let settle_m20_mv = (dif_m20 - end_m20)*1e3
 let idd_shbuf_ua = -i_buf*1e6
+let vbp_step_p20_uv = (x1_c1 - x0_c1)*1e6
+let vbp_step_m20_uv = (x1_c2 - x0_c2)*1e6
 
 if found
   echo "cm_error_mv = $&cm_error_mv"
@@ -160,6 +181,8 @@ if found
   echo "settle_p20_mv = $&settle_p20_mv"
   echo "settle_m20_mv = $&settle_m20_mv"
   echo "idd_shbuf_ua = $&idd_shbuf_ua"
+  echo "vbp_step_p20_uv = $&vbp_step_p20_uv"
+  echo "vbp_step_m20_uv = $&vbp_step_m20_uv"
 end
 .endc
 

@@ -7,15 +7,23 @@ chain: whole readout and sequencer, wake-up, +20, -20 and 0 nA, power-down
 .param trim   = 32
 .param en_off = 375u
 
+* With repeat = 1 every conversion takes +20 nA, so the first one after
+* wake-up can be compared with the third (make wake).
+.param repeat = 0
+.param i1     = 20n
+.param i2     = {-20n + 40n*repeat}
+.param i3     = {20n*repeat}
+.csparam repeat_all = {repeat}
+
 .include $ROOT/benches/fixture.spice
 
 * Positive current leaves the we pin. Each step falls inside autozero, where
 * SW_XS holds we on vref.
-isig   we     el     pwl(0 0  10u 0  10.1u 20n  170.25u 20n  170.35u -20n
-+                        320.25u -20n  320.35u 0)
+isig   we     el     pwl(0 0  10u 0  10.1u {i1}  170.25u {i1}  170.35u {i2}
++                        320.25u {i2}  320.35u {i3})
 
 .control
-save v(outp) v(outn) v(valid) v(en) i(vdd)
+save v(outp) v(outn) v(valid) v(en) v(s0) v(s1) v(xdut.xbuf.vbx) i(vdd)
 tran 20n 500u
 
 * results, read in tick 149 of each cycle
@@ -30,6 +38,33 @@ let vdiff    = v(outp) - v(outn)
 meas tran out_p20  find vdiff at=$&t_read1
 meas tran out_m20  find vdiff at=$&t_read2
 meas tran out_zero find vdiff at=$&t_read3
+
+* Plate node at V0 and V1 of each conversion. It is read 20 ns before s0 or
+* s1 crosses mid-rail, because the switch edges kick it by 0.5 mV.
+let x0_c1 = 1e9
+let x1_c1 = 1e9
+let x0_c2 = 1e9
+let x1_c2 = 1e9
+let x0_c3 = 1e9
+let x1_c3 = 1e9
+meas tran t_v0c1 when v(s0)=0.9 fall=1
+meas tran t_v1c1 when v(s1)=0.9 fall=1
+meas tran t_v0c2 when v(s0)=0.9 fall=2
+meas tran t_v1c2 when v(s1)=0.9 fall=2
+meas tran t_v0c3 when v(s0)=0.9 fall=3
+meas tran t_v1c3 when v(s1)=0.9 fall=3
+let t_x0c1 = t_v0c1 - 20n
+let t_x1c1 = t_v1c1 - 20n
+let t_x0c2 = t_v0c2 - 20n
+let t_x1c2 = t_v1c2 - 20n
+let t_x0c3 = t_v0c3 - 20n
+let t_x1c3 = t_v1c3 - 20n
+meas tran x0_c1 find v(xdut.xbuf.vbx) at=$&t_x0c1
+meas tran x1_c1 find v(xdut.xbuf.vbx) at=$&t_x1c1
+meas tran x0_c2 find v(xdut.xbuf.vbx) at=$&t_x0c2
+meas tran x1_c2 find v(xdut.xbuf.vbx) at=$&t_x1c2
+meas tran x0_c3 find v(xdut.xbuf.vbx) at=$&t_x0c3
+meas tran x1_c3 find v(xdut.xbuf.vbx) at=$&t_x1c3
 
 * supply over cycle 2, and in power-down with clk running
 meas tran i_cycle  avg i(vdd) from=165.25u to=315.25u
@@ -48,6 +83,11 @@ let zero_error_pa  = abs(out_zero)/20e6*1e12
 let idd_ua         = -i_cycle*1e6
 let ipd_ua         = -i_pd*1e6
 let first_valid_us = (t_valid1 - t_en)*1e6
+let vbp_step_p20_uv  = (x1_c1 - x0_c1)*1e6
+let vbp_step_m20_uv  = (x1_c2 - x0_c2)*1e6
+let vbp_step_zero_uv = (x1_c3 - x0_c3)*1e6
+let plates_found = x0_c1 lt 1e8 and x1_c1 lt 1e8 and x0_c2 lt 1e8
+let plates_found = plates_found and x1_c2 lt 1e8 and x0_c3 lt 1e8 and x1_c3 lt 1e8
 
 echo "v_p20_mv = $&v_p20_mv"
 echo "v_m20_mv = $&v_m20_mv"
@@ -57,6 +97,15 @@ echo "zero_error_pa = $&zero_error_pa"
 echo "idd_ua = $&idd_ua"
 echo "ipd_ua = $&ipd_ua"
 echo "first_valid_us = $&first_valid_us"
+if repeat_all gt 0.5
+  let wake_repeat_uv = (out_p20 - out_zero)*1e6
+  echo "wake_repeat_uv = $&wake_repeat_uv"
+end
+if plates_found
+  echo "vbp_step_p20_uv = $&vbp_step_p20_uv"
+  echo "vbp_step_m20_uv = $&vbp_step_m20_uv"
+  echo "vbp_step_zero_uv = $&vbp_step_zero_uv"
+end
 .endc
 
 .end

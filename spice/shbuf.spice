@@ -20,6 +20,11 @@ xnclk  vdd vss clk pd ph2 ph2b ph1 ph1b nonoverlap
 * released before the plates return to vbp.
 xnhold vdd vss hold pd flip flipb samp sampb nonoverlap
 
+* Return phases for the buffer-side plates, dump while pre is high and keep
+* otherwise. Both follow edges that the sequencer moves together with hold, so
+* keep opens before samp closes at tick 38.
+xnpre  vdd vss pre pd dump dumpb keep keepb nonoverlap
+
 * ----------------------------------------------------------------------------
 * Hold capacitors and switches
 * ----------------------------------------------------------------------------
@@ -38,10 +43,27 @@ xch1   inn a1 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xf0    vdd vss a0 outn flip tgate
 xf1    vdd vss a1 outp flip tgate
 
-* buffer side on vbp, outputs shorted, while hold is low
-xb0    vdd vss inp vbp samp tgate_ci
-xb1    vdd vss inn vbp samp tgate_ci
+* buffer side on vbx, outputs shorted, while hold is low
+xb0    vdd vss inp vbx samp tgate_ci
+xb1    vdd vss inn vbx samp tgate_ci
 xsh    vdd vss outp outn samp tgate
+
+* ----------------------------------------------------------------------------
+* Plate return
+* ----------------------------------------------------------------------------
+
+* The plates come back from the hold common mode (vcm + vbp - (V0 + V1)/2)
+* carrying up to 1.6 pC. They land on the replica vbq for tick 38 and move to
+* vbp at tick 39, so vbp sees only the offset between the two and the filtered
+* follower in bias keeps its noise.
+xrep   vdd vss vbp nbias vbq vbp_replica
+xdump  vdd vss vbx vbq dump tgate
+xkeep  vdd vss vbx vbp keep tgate
+
+cw_vbx   vbx    vss  5f
+cw_vbq   vbq    vss  5f
+cw_dump  dump   vss  3f
+cw_keep  keep   vss  3f
 
 * ----------------------------------------------------------------------------
 * Amplifier and common-mode feedback

@@ -8,7 +8,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics rtl chain test unit signoff clean
+.PHONY: all cells schematics rtl chain wake test unit signoff clean
 
 all: cells rtl
 
@@ -48,6 +48,12 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 
 chain: all
 	signoff sim signoff/ammeter.toml chain --corner tt
+
+# Outside CI: +20 nA in all three conversions after wake-up, at every corner.
+wake: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/ammeter.toml chain --corner $$corner --at repeat=1 || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests

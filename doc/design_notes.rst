@@ -260,6 +260,69 @@ first cut was built. The note gives what was seen, its cause and the fix.
    is not counted. The ss_cold figure of 9.97 pA is inside the 10 pA row
    by less than these parts could add, so it is an estimate with no margin.
 
+Hold plates and vbp
+~~~~~~~~~~~~~~~~~~~
+
+1.40 vbp kicked by the returning hold plates
+   At tick 38 the buffer-side plates came back from the hold common mode
+   (vcm + vbp - (V0 + V1)/2, 0.87 V after +20 nA and 1.28 V after -20 nA at
+   ss_cold) to vbp with up to 1.6 pC. vbp jumped by -75 mV or +65 mV, was
+   still about 1 mV off at V0, and about 0.75 mV stayed for more than 100 us
+   because the follower's gate was pulled through its C_GS behind the
+   25 MOhm, 5 pF filter. V1 - V0 carries the plate node's change between V0
+   and V1, so each result depended on the one before, and -20 nA read
+   2.4 mV more than +20 nA in the chain at ss_cold. The plates now land on
+   vbq, a unity-gain copy of vbp in shbuf (vbp_replica), for tick 38 and
+   move to vbp at tick 39 through their own nonoverlap pair (dump, keep).
+   vbp sees only the copy's offset and unsettled rest, about 1 mV to 2 mV
+   that recovers within 2 us, and the filtered follower is untouched, so
+   the noise of vbp is unchanged. The zero-current conversion after
+   -20 nA now moves the plate node by 10 uV at tt, 2 uV at ss_cold and
+   4.5 uV at ff_hot. inl fell from 0.094% to 0.045% at tt and from 0.247%
+   to 0.062% at ss_cold, and reads 0.055% at ff_hot (0.050% before).
+   The copy draws 8 uA from nbias, which brings the supply current at tt
+   from 55.4 uA to 63.2 uA.
+
+1.41 Standard pfet mirror in the replica
+   The first replica used a pfet_01v8 mirror of W = 4, L = 2. At ss, 1.62 V
+   and 0 C that device needs about 1.2 V of gate, which left the input pair
+   in triode and held vbq at 0.92 V, 145 mV below vbp. The mirror is a
+   low-Vt pair of the follower's size (W = 10, L = 4), which leaves vbq
+   1.3 mV to 3.5 mV below vbp.
+
+1.42 Plate node read on a switch edge
+   The chain first read the plate node where s0 and s1 cross mid-rail, on
+   the edge itself, where their feedthrough moves it by up to 0.5 mV. It is
+   read 20 ns earlier.
+
+1.43 Charging current through vbp
+   While the window runs, C_H0 and C_H1 draw their charging current
+   (16 nA each at full scale) through vbp, whose source impedance is about
+   30 kOhm at ss_cold. At V0 both plates charge and at V1 only C_H1, so the
+   plate node moves by about 0.45 mV between the two at +-20 nA, with the
+   sign of the current. The term is linear in the current and worth about
+   0.12% of gain, which the trim removes, and it was present before 1.40 as
+   well. Holding it under 40 uV would need a plate node below 2.5 kOhm,
+   which a follower reaches only near 15 uA. A flipped follower was
+   considered and not simulated, because its pull-up gate must sit more
+   than 1 V below vdd at ff_hot. The memory row is therefore judged on the
+   zero-current conversion, and the +-20 nA steps are printed beside it.
+
+1.44 First conversion after wake-up
+   With every conversion at +20 nA (``make wake``), the first conversion
+   after wake-up read 131 uV more than the third at ss_cold and 205 uV less
+   at ff_hot, against 0.2 mV (0.05% of full scale). The bias bench shows
+   vbp settled within 30 us of enable at ff_hot, so the ff_hot difference is
+   not the bias settling. The plate node moved 260 uV more across the first
+   conversion than across the third, and the filtered gate of the vbp
+   follower (vgf) was seen to creep for about 400 us after wake-up at
+   ss_cold. Each cycle's disturbances of vbp (the return at tick 39 and the
+   charging current of 1.43) reach vgf through the follower's gate
+   capacitance, which is about a sixth of the 5 pF filter capacitor, and
+   vgf reaches its periodic level only after a few filter time constants.
+   The ff_hot case is not mended. A larger filter capacitor, or a follower
+   with less gate capacitance, would reduce it and was not tried.
+
 2. Bench run times
 ------------------
 
@@ -280,15 +343,21 @@ so they are upper figures.
    * - trim, 1 nF
      - 2177 s
    * - inl
-     - 692 s
+     - 692 s (1049 s)
    * - buffer
-     - 39 s
+     - 39 s (63 s)
    * - offset, one sample
      - 5 s
    * - noise, bias
      - 3 s to 4 s
-   * - loop, az_loop, buffer_loop
+   * - loop, az_loop, buffer_loop, cmfb_loop
      - 1 s or less
+
+Figures in parentheses are the CPU time of single ``signoff sim`` runs
+after the hold plates were moved onto vbp_replica (1.40), taken while the
+machine carried about twice as many runs as it has cores, so they are upper
+figures and not comparable with the others. The chain at ff_hot took 755 s
+of CPU in the same conditions.
 
 The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the

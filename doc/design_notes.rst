@@ -278,7 +278,8 @@ Hold plates and vbp
    that recovers within 2 us, and the filtered follower is untouched, so
    the noise of vbp is unchanged. The zero-current conversion after
    -20 nA now moves the plate node by 10 uV at tt, 2 uV at ss_cold and
-   4.5 uV at ff_hot. inl fell from 0.094% to 0.045% at tt and from 0.247%
+   4.5 uV at ff_hot, and -20 nA reads 0.94 mV more than +20 nA at ss_cold
+   (0.64 mV at tt and ff_hot). inl fell from 0.094% to 0.045% at tt and from 0.247%
    to 0.062% at ss_cold, and reads 0.055% at ff_hot (0.050% before).
    The copy draws 8 uA from nbias, which brings the supply current at tt
    from 55.4 uA to 63.2 uA.
@@ -297,16 +298,20 @@ Hold plates and vbp
 
 1.43 Charging current through vbp
    While the window runs, C_H0 and C_H1 draw their charging current
-   (16 nA each at full scale) through vbp, whose source impedance is about
-   30 kOhm at ss_cold. At V0 both plates charge and at V1 only C_H1, so the
-   plate node moves by about 0.45 mV between the two at +-20 nA, with the
-   sign of the current. The term is linear in the current and worth about
+   (16 nA each at full scale) through vbp, whose source impedance is some
+   tens of kOhm. At V0 both plates charge and at V1 only C_H1, so the plate
+   node moves by 0.35 mV to 0.5 mV between the two at +20 nA, opposite to
+   the current (the later +20 nA conversions of ``make wake``). The term is linear in the current and worth about
    0.12% of gain, which the trim removes, and it was present before 1.40 as
    well. Holding it under 40 uV would need a plate node below 2.5 kOhm,
    which a follower reaches only near 15 uA. A flipped follower was
    considered and not simulated, because its pull-up gate must sit more
    than 1 V below vdd at ff_hot. The memory row is therefore judged on the
    zero-current conversion, and the +-20 nA steps are printed beside it.
+   The -20 nA conversion after +20 nA moves the plate node by 0.55 mV to
+   0.75 mV, more than the mirror of the +20 nA term, and the chain cannot
+   tell whether the rest is a memory of the +20 nA conversion or an
+   uneven term.
 
 1.44 First conversion after wake-up
    With every conversion at +20 nA (``make wake``), the first conversion
@@ -314,12 +319,13 @@ Hold plates and vbp
    at ff_hot, against 0.2 mV (0.05% of full scale). The bias bench shows
    vbp settled within 30 us of enable at ff_hot, so the ff_hot difference is
    not the bias settling. The plate node moved 260 uV more across the first
-   conversion than across the third, and the filtered gate of the vbp
-   follower (vgf) was seen to creep for about 400 us after wake-up at
-   ss_cold. Each cycle's disturbances of vbp (the return at tick 39 and the
-   charging current of 1.43) reach vgf through the follower's gate
-   capacitance, which is about a sixth of the 5 pF filter capacitor, and
-   vgf reaches its periodic level only after a few filter time constants.
+   conversion than across the third, and in a run at ss and 0 C with
+   1.8 V the filtered gate of the vbp follower (vgf) crept by 350 uV over
+   the 450 us after wake-up. This fits each cycle's disturbances of vbp
+   (the return at tick 39 and the charging current of 1.43) reaching vgf
+   through the follower's gate capacitance, estimated at 0.9 pF against
+   the 5 pF filter capacitor, so that vgf reaches its periodic level only
+   after a few filter time constants.
    The ff_hot case is not mended. A larger filter capacitor, or a follower
    with less gate capacitance, would reduce it and was not tried.
 
@@ -362,3 +368,98 @@ of CPU in the same conditions.
 The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the
 time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
+
+3. Hold plates and wake-up records
+----------------------------------
+
+Every figure in this section comes from the schematic, one ``signoff sim``
+run of a bench at each corner (code 32, 20 pF electrode), after the hold
+plates were moved onto vbp_replica (1.40). The trim bench was not rerun for
+these figures.
+
+The chain bench gives V1 - V0 of its three conversions and the plate node's
+change between V0 and V1 of each (``vbp_step_p20_uv``, ``vbp_step_m20_uv``,
+``vbp_step_zero_uv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +20 nA
+     - -20 nA
+     - 0 nA
+     - Step, +20 nA
+     - Step, -20 nA
+     - Step, 0 nA
+   * - tt
+     - 400.170 mV
+     - -400.812 mV
+     - -0.020 mV
+     - -295 uV
+     - 608 uV
+     - 10 uV
+   * - ss_cold
+     - 354.269 mV
+     - -355.208 mV
+     - 0.068 mV
+     - -301 uV
+     - 747 uV
+     - 2 uV
+   * - ff_hot
+     - 455.404 mV
+     - -456.046 mV
+     - -0.042 mV
+     - -162 uV
+     - 550 uV
+     - 4.5 uV
+
+The inl bench and the cmfb_loop bench give the figures below. The phase
+margin and crossover are those of the worse of the two signs of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - inl
+     - CM phase margin
+     - CM crossover
+   * - tt
+     - 0.045%
+     - 89.7 deg
+     - 56 kHz
+   * - ss_cold
+     - 0.062%
+     - 89.7 deg
+     - 49 kHz
+   * - ff_hot
+     - 0.055%
+     - 89.6 deg
+     - 66 kHz
+
+``make wake`` runs the chain with +20 nA in all three conversions and prints
+the first reading after wake-up minus the third (``wake_repeat_uv``). The
+limit is 0.2 mV, 0.05% of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First
+     - Second
+     - Third
+     - First minus third
+   * - tt
+     - 400.170 mV
+     - 400.273 mV
+     - 400.329 mV
+     - -158 uV
+   * - ss_cold
+     - 354.269 mV
+     - 354.085 mV
+     - 354.137 mV
+     - 131 uV
+   * - ff_hot
+     - 455.404 mV
+     - 455.566 mV
+     - 455.610 mV
+     - -206 uV, over the limit

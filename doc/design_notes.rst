@@ -309,9 +309,14 @@ Hold plates and vbp
    than 1 V below vdd at ff_hot. The memory row is therefore judged on the
    zero-current conversion, and the +-20 nA steps are printed beside it.
    The -20 nA conversion after +20 nA moves the plate node by 0.55 mV to
-   0.75 mV, more than the mirror of the +20 nA term, and the chain cannot
-   tell whether the rest is a memory of the +20 nA conversion or an
-   uneven term.
+   0.75 mV, more than the mirror of the +20 nA term. At ss_cold its
+   waveform shows the rest to be a memory of the +20 nA conversion. After
+   the downward kick the replica is still 4.4 mV short at the end of
+   tick 38, on top of its 3.5 mV offset, so vbp dips by 2.9 mV at tick 39.
+   The dip reaches vgf through the follower's gate (-190 uV) and creeps
+   back across the window, which adds about 150 uV to the step. A replica
+   that settles within tick 38 and a smaller offset would remove most of
+   it, and were not tried.
 
 1.44 First conversion after wake-up
    With every conversion at +20 nA (``make wake``), the first conversion

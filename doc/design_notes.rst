@@ -274,13 +274,14 @@ Hold plates and vbp
    2.4 mV more than +20 nA in the chain at ss_cold. The plates now land on
    vbq, a unity-gain copy of vbp in shbuf (vbp_replica), for tick 38 and
    move to vbp at tick 39 through their own nonoverlap pair (dump, keep).
-   vbp sees only the copy's offset and unsettled rest, about 1 mV to 2 mV
-   that recovers within 2 us, and the filtered follower is untouched, so
-   the noise of vbp is unchanged. The zero-current conversion after
-   -20 nA now moves the plate node by 10 uV at tt, 2 uV at ss_cold and
-   4.5 uV at ff_hot, and -20 nA reads 0.94 mV more than +20 nA at ss_cold
-   (0.64 mV at tt and ff_hot). inl fell from 0.094% to 0.045% at tt and from 0.247%
-   to 0.062% at ss_cold, and reads 0.055% at ff_hot (0.050% before).
+   vbp sees only the copy's offset and unsettled rest, a dip of 1 mV to
+   3 mV at tick 39 that recovers within 2 us. The filtered follower is
+   untouched, so the noise of vbp should not change (the noise bench was
+   not rerun). The zero-current conversion after -20 nA now moves the plate
+   node by 10 uV at tt, 2 uV at ss_cold and 4.5 uV at ff_hot, and -20 nA
+   reads 0.94 mV more than +20 nA at ss_cold (0.64 mV at tt and ff_hot).
+   inl fell from 0.094% to 0.045% at tt and from 0.247% to 0.062% at
+   ss_cold, and reads 0.055% at ff_hot (0.050% before).
    The copy draws 8 uA from nbias, which brings the supply current at tt
    from 55.4 uA to 63.2 uA.
 
@@ -289,7 +290,7 @@ Hold plates and vbp
    and 0 C that device needs about 1.2 V of gate, which left the input pair
    in triode and held vbq at 0.92 V, 145 mV below vbp. The mirror is a
    low-Vt pair of the follower's size (W = 10, L = 4), which leaves vbq
-   1.3 mV to 3.5 mV below vbp.
+   3.5 mV below vbp at ss_cold.
 
 1.42 Plate node read on a switch edge
    The chain first read the plate node where s0 and s1 cross mid-rail, on
@@ -301,9 +302,9 @@ Hold plates and vbp
    (16 nA each at full scale) through vbp, whose source impedance is some
    tens of kOhm. At V0 both plates charge and at V1 only C_H1, so the plate
    node moves by 0.35 mV to 0.5 mV between the two at +20 nA, opposite to
-   the current (the later +20 nA conversions of ``make wake``). The term is linear in the current and worth about
-   0.12% of gain, which the trim removes, and it was present before 1.40 as
-   well. Holding it under 40 uV would need a plate node below 2.5 kOhm,
+   the current (the later +20 nA conversions of ``make wake``). The term
+   is linear in the current and worth about 0.12% of gain, which the trim
+   removes, and it was present before 1.40 as well. Holding it under 40 uV would need a plate node below 2.5 kOhm,
    which a follower reaches only near 15 uA. A flipped follower was
    considered and not simulated, because its pull-up gate must sit more
    than 1 V below vdd at ff_hot. The memory row is therefore judged on the
@@ -324,9 +325,9 @@ Hold plates and vbp
    at ff_hot, against 0.2 mV (0.05% of full scale). The bias bench shows
    vbp settled within 30 us of enable at ff_hot, so the ff_hot difference is
    not the bias settling. The plate node moved 260 uV more across the first
-   conversion than across the third, and in a run at ss and 0 C with
-   1.8 V the filtered gate of the vbp follower (vgf) crept by 350 uV over
-   the 450 us after wake-up. This fits each cycle's disturbances of vbp
+   conversion than across the third. In the chain at ss_cold the filtered
+   gate of the vbp follower (vgf) crept by 550 uV between 25 us and 450 us
+   after enable. This fits each cycle's disturbances of vbp
    (the return at tick 39 and the charging current of 1.43) reaching vgf
    through the follower's gate capacitance, estimated at 0.9 pF against
    the 5 pF filter capacitor, so that vgf reaches its periodic level only

@@ -9,7 +9,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl chain test unit signoff clean memory mismatch crossings
+.PHONY: all cells rtl chain wake test unit signoff clean memory mismatch crossings
 
 all: cells rtl
 
@@ -43,6 +43,12 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 
 chain: all
 	signoff sim signoff/ammeter.toml chain --corner tt
+
+# Outside CI: +20 nA in all three conversions after wake-up, at every corner.
+wake: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/ammeter.toml chain --corner $$corner --at repeat=1 || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -260,16 +260,22 @@ first cut was built. The note gives what was seen, its cause and the fix.
    is not counted. The ss_cold figure of 9.97 pA is inside the 10 pA row
    by less than these parts could add, so it is an estimate with no margin.
 
-1.40 SW_XS without dummies
+2. Integrator switches and trim
+-------------------------------
+
+Each failure below was seen while the first cut's review was worked
+through on the schematic.
+
+2.1 SW_XS without dummies
    SW_XS was a bare low-Vt pair while SW_RST and SW_AZ carry half-size
    dummies. It now has them too, a W = 2 nfet and a W = 4 pfet on each side,
    driven by the opposite phase. The zero-current conversion with the 1 nF
    electrode at tt (code 32, four cycles at zero from power-down, schematic)
    moved only from +0.498 mV to +0.488 mV, so the channel charge of SW_XS is
    not what sets that reading. The levels of we in the three phases are
-   (note 1.41 and the memory record).
+   (note 2.2 and the memory record).
 
-1.41 The 1 nF electrode's memory
+2.2 The 1 nF electrode's memory
    During the window the OTA must deliver the signal current and C_H1's
    charging current, and needs I (1 + C_H/C_F)/gm of input to do it, so we
    sits about 0.2 mV below its autozero level at 20 nA. In reset it sits
@@ -284,7 +290,7 @@ first cut was built. The note gives what was seen, its cause and the fix.
    row does not allow. The trim is picked with the electrode in use, and
    ``make memory`` records the levels and the conversions after a step.
 
-1.42 Trim procedure over its time budget
+2.3 Trim procedure over its time budget
    The 1 nF trim ran 36 minutes at tt as three runs in a row of 8, 8 and 12
    cycles. Every run starts from power-down, so the runs of one step do not
    depend on each other. The search now takes zero and 20 nA at codes 32,
@@ -293,40 +299,6 @@ first cut was built. The note gives what was seen, its cause and the fix.
    The check then runs zero, +20 nA and -20 nA side by side, and a search run
    of the same code and current is not repeated. Both electrodes at tt took
    23 minutes together while the machine carried a load of about 13.
-
-2. Bench run times
-------------------
-
-The times below are the wall-clock time of one run of each bench at the
-typical corner, single-threaded, taken from the run folders of one
-``make test`` on a clean clone while the other benches shared the machine,
-so they are upper figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Time at tt
-   * - chain (trtol 1)
-     - 532 s
-   * - trim, 20 pF
-     - 789 s
-   * - trim, 1 nF
-     - 2177 s
-   * - inl
-     - 692 s
-   * - buffer
-     - 39 s
-   * - offset, one sample
-     - 5 s
-   * - noise, bias
-     - 3 s to 4 s
-   * - loop, az_loop, buffer_loop
-     - 1 s or less
-
-The chain, trim and inl benches exceed their budgets of 5, 5 and 12
-minutes, because the clock edges and the co-simulated sequencer set the
-time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
 
 3. Noise and autozero window
 ----------------------------
@@ -459,3 +431,216 @@ OTA's noise and its autozero window were reworked. The figures come from
      - 91.6 dB
      - 88.5 dB
      - 77.7 dB
+
+4. Hold plates and vbp
+----------------------
+
+Each failure below was seen on the schematic while the return of the
+hold plates was reworked.
+
+4.1 vbp kicked by the returning hold plates
+   At tick 38 the buffer-side plates came back from the hold common mode
+   (vcm + vbp - (V0 + V1)/2, 0.87 V after +20 nA and 1.28 V after -20 nA at
+   ss_cold) to vbp with up to 1.6 pC. vbp jumped by -75 mV or +65 mV, was
+   still about 1 mV off at V0, and about 0.75 mV stayed for more than 100 us
+   because the follower's gate was pulled through its C_GS behind the
+   25 MOhm, 5 pF filter. V1 - V0 carries the plate node's change between V0
+   and V1, so each result depended on the one before, and -20 nA read
+   2.4 mV more than +20 nA in the chain at ss_cold. The plates now land on
+   vbq, a unity-gain copy of vbp in shbuf (vbp_replica), for tick 38 and
+   move to vbp at tick 39 through their own nonoverlap pair (dump, keep).
+   vbp sees only the copy's offset and unsettled rest, a dip of 1 mV to
+   3 mV at tick 39 that recovers within 2 us. The filtered follower is
+   untouched, so the noise of vbp should not change (the noise bench was
+   not rerun). The zero-current conversion after -20 nA now moves the plate
+   node by 10 uV at tt, 2 uV at ss_cold and 4.5 uV at ff_hot, and -20 nA
+   reads 0.94 mV more than +20 nA at ss_cold (0.64 mV at tt and ff_hot).
+   inl fell from 0.094% to 0.045% at tt and from 0.247% to 0.062% at
+   ss_cold, and reads 0.055% at ff_hot (0.050% before).
+   The copy draws 8 uA from nbias, which brings the supply current at tt
+   from 55.4 uA to 63.2 uA.
+
+4.2 Standard pfet mirror in the replica
+   The first replica used a pfet_01v8 mirror of W = 4, L = 2. At ss, 1.62 V
+   and 0 C that device needs about 1.2 V of gate, which left the input pair
+   in triode and held vbq at 0.92 V, 145 mV below vbp. The mirror is a
+   low-Vt pair of the follower's size (W = 10, L = 4), which leaves vbq
+   3.5 mV below vbp at ss_cold.
+
+4.3 Plate node read on a switch edge
+   The chain first read the plate node where s0 and s1 cross mid-rail, on
+   the edge itself, where their feedthrough moves it by up to 0.5 mV. It is
+   read 20 ns earlier.
+
+4.4 Charging current through vbp
+   While the window runs, C_H0 and C_H1 draw their charging current
+   (16 nA each at full scale) through vbp, whose source impedance is some
+   tens of kOhm. At V0 both plates charge and at V1 only C_H1, so the plate
+   node moves by 0.35 mV to 0.5 mV between the two at +20 nA, opposite to
+   the current (the later +20 nA conversions of ``make wake``). The term
+   is linear in the current and worth about 0.12% of gain, which the trim
+   removes, and it was present before 4.1 as well. Holding it under 40 uV would need a plate node below 2.5 kOhm,
+   which a follower reaches only near 15 uA. A flipped follower was
+   considered and not simulated, because its pull-up gate must sit more
+   than 1 V below vdd at ff_hot. The memory row is therefore judged on the
+   zero-current conversion, and the +-20 nA steps are printed beside it.
+   The -20 nA conversion after +20 nA moves the plate node by 0.55 mV to
+   0.75 mV, more than the mirror of the +20 nA term. At ss_cold its
+   waveform shows the rest to be a memory of the +20 nA conversion. After
+   the downward kick the replica is still 4.4 mV short at the end of
+   tick 38, on top of its 3.5 mV offset, so vbp dips by 2.9 mV at tick 39.
+   The dip reaches vgf through the follower's gate (-190 uV) and creeps
+   back across the window, which adds about 150 uV to the step. A replica
+   that settles within tick 38 and a smaller offset would remove most of
+   it, and were not tried.
+
+4.5 First conversion after wake-up
+   With every conversion at +20 nA (``make wake``), the first conversion
+   after wake-up read 131 uV more than the third at ss_cold and 205 uV less
+   at ff_hot, against 0.2 mV (0.05% of full scale). The bias bench shows
+   vbp settled within 30 us of enable at ff_hot, so the ff_hot difference is
+   not the bias settling. The plate node moved 260 uV more across the first
+   conversion than across the third. In the chain at ss_cold the filtered
+   gate of the vbp follower (vgf) crept by 550 uV between 25 us and 450 us
+   after enable. This fits each cycle's disturbances of vbp
+   (the return at tick 39 and the charging current of 4.4) reaching vgf
+   through the follower's gate capacitance, estimated at 0.9 pF against
+   the 5 pF filter capacitor, so that vgf reaches its periodic level only
+   after a few filter time constants.
+   The ff_hot case is not mended. A larger filter capacitor, or a follower
+   with less gate capacitance, would reduce it and was not tried.
+
+5. Hold plates and wake-up records
+----------------------------------
+
+Every figure in this section comes from the schematic, one ``signoff sim``
+run of a bench at each corner (code 32, 20 pF electrode), after the hold
+plates were moved onto vbp_replica (4.1). The trim bench was not rerun for
+these figures.
+
+The chain bench gives V1 - V0 of its three conversions and the plate node's
+change between V0 and V1 of each (``vbp_step_p20_uv``, ``vbp_step_m20_uv``,
+``vbp_step_zero_uv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +20 nA
+     - -20 nA
+     - 0 nA
+     - Step, +20 nA
+     - Step, -20 nA
+     - Step, 0 nA
+   * - tt
+     - 400.170 mV
+     - -400.812 mV
+     - -0.020 mV
+     - -295 uV
+     - 608 uV
+     - 10 uV
+   * - ss_cold
+     - 354.269 mV
+     - -355.208 mV
+     - 0.068 mV
+     - -301 uV
+     - 747 uV
+     - 2 uV
+   * - ff_hot
+     - 455.404 mV
+     - -456.046 mV
+     - -0.042 mV
+     - -162 uV
+     - 550 uV
+     - 4.5 uV
+
+The inl bench and the cmfb_loop bench give the figures below. The phase
+margin and crossover are those of the worse of the two signs of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - inl
+     - CM phase margin
+     - CM crossover
+   * - tt
+     - 0.045%
+     - 89.7 deg
+     - 56 kHz
+   * - ss_cold
+     - 0.062%
+     - 89.7 deg
+     - 49 kHz
+   * - ff_hot
+     - 0.055%
+     - 89.6 deg
+     - 66 kHz
+
+``make wake`` runs the chain with +20 nA in all three conversions and prints
+the first reading after wake-up minus the third (``wake_repeat_uv``). The
+limit is 0.2 mV, 0.05% of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First
+     - Second
+     - Third
+     - First minus third
+   * - tt
+     - 400.170 mV
+     - 400.273 mV
+     - 400.329 mV
+     - -158 uV
+   * - ss_cold
+     - 354.269 mV
+     - 354.085 mV
+     - 354.137 mV
+     - 131 uV
+   * - ff_hot
+     - 455.404 mV
+     - 455.566 mV
+     - 455.610 mV
+     - -206 uV, over the limit
+
+6. Bench run times
+------------------
+
+The times below are the wall-clock time of one run of each bench at the
+typical corner, single-threaded, taken from the run folders of one
+``make test`` on a clean clone while the other benches shared the machine,
+so they are upper figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time at tt
+   * - chain (trtol 1)
+     - 532 s
+   * - trim, 20 pF
+     - 789 s
+   * - trim, 1 nF
+     - 2177 s
+   * - inl
+     - 692 s (1049 s)
+   * - buffer
+     - 39 s (63 s)
+   * - offset, one sample
+     - 5 s
+   * - noise, bias
+     - 3 s to 4 s
+   * - loop, az_loop, buffer_loop, cmfb_loop
+     - 1 s or less
+
+Figures in parentheses are the CPU time of single ``signoff sim`` runs
+after the hold plates were moved onto vbp_replica (4.1), taken while the
+machine carried about twice as many runs as it has cores, so they are upper
+figures and not comparable with the others. The chain at ff_hot took 755 s
+of CPU in the same conditions.
+
+The chain, trim and inl benches exceed their budgets of 5, 5 and 12
+minutes, because the clock edges and the co-simulated sequencer set the
+time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.

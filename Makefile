@@ -68,18 +68,17 @@ test: unit signoff
 RECORDS   := benches/records.toml
 CROSSINGS := benches/crossings.toml
 SIMS      := build/signoff
-CROSSING_BENCHES := bias loop az_loop boost_loop buffer_loop buffer noise
+CROSSING_BENCHES := bias loop az_loop boost_loop buffer_loop cmfb_loop az_range ota_gain \
+                    buffer noise
 STEP_FIGURES := $(shell echo step_{1..12}_mv zero_mv we_{autozero,reset,window}_{p20,m20}_uv | tr ' ' ',')
 INL_FIGURES  := $(shell echo inl_{1..9}_mv | tr ' ' ',')
 
 # each electrode at tt, ss_cold and ff_hot
 memory: all
 	@mkdir -p build/records
-	for cel in 20p 1n; do \
-	  signoff sim $(RECORDS) memory --at cel=$$cel > build/records/memory_$$cel.txt || exit 1; \
-	  for run in $(SIMS)/records.sim.memory/spec/memory/*/; do \
-	    cp $$run/command.log build/records/memory_$$(basename $$run).log || exit 1; \
-	  done; \
+	signoff sim $(RECORDS) memory --at cel=20p,1n > build/records/memory.txt
+	for run in $(SIMS)/records.sim.memory/spec/memory/*/; do \
+	  cp $$run/command.log build/records/memory_$$(basename $$run).log || exit 1; \
 	done
 	$(PYTHON) -m ammeter.records figures:$(STEP_FIGURES) doc/records/memory.md \
 	  build/records/memory_*.log
@@ -89,13 +88,20 @@ memory: all
 # trim at tt over 5 samples, zero-current conversion over 10
 mismatch: all
 	@mkdir -p build/records
-	signoff sim $(RECORDS) trim --corner tt --at cel=20p --samples 5 \
+	rm -f build/records/mismatch_*
+	signoff sim $(RECORDS) trim --corner tt --at cel=20p --samples 5 -j 2 \
 	  > build/records/mismatch_trim.txt || true
-	cp $(SIMS)/records.sim.trim/spec/table.md build/records/mismatch_trim.md
-	signoff sim $(RECORDS) zero --corner tt --samples 10 > build/records/mismatch_zero.txt || true
-	cp $(SIMS)/records.sim.zero/spec/table.md build/records/mismatch_zero.md
-	$(PYTHON) -m ammeter.records rows doc/records/mismatch.md \
-	  build/records/mismatch_trim.md build/records/mismatch_zero.md
+	for run in $(SIMS)/records.sim.trim/spec/trim/*/; do \
+	  cp $$run/command.log build/records/mismatch_trim_$$(basename $$run).log || exit 1; \
+	done
+	signoff sim $(RECORDS) zero --corner tt --samples 10 -j 4 > build/records/mismatch_zero.txt || true
+	for run in $(SIMS)/records.sim.zero/spec/zero/*/; do \
+	  cp $$run/run.log build/records/mismatch_zero_$$(basename $$run).log || exit 1; \
+	done
+	$(PYTHON) -m ammeter.records figures:trim_code,trim_code_ideal,gain_error_signed_pct,trim_zero_mv \
+	  doc/records/mismatch_trim.md build/records/mismatch_trim_*.log
+	$(PYTHON) -m ammeter.records figures:zero_mv,zero_error_pa \
+	  doc/records/mismatch_zero.md build/records/mismatch_zero_*.log
 
 # each block's shortest bench at every corner and crossing
 crossings: all

@@ -86,7 +86,8 @@ def main(argv):
         print(f"records: {error}", file=sys.stderr)
         return 1
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(f"<!-- written by ammeter/records.py; remake with make {output.stem.split("_")[0]} -->\n\n{body}")
+    target = output.stem.split("_")[0]
+    output.write_text(f"<!-- written by ammeter/records.py; remake with make {target} -->\n\n{body}")
     return 0
 
 

@@ -268,58 +268,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 60 0 0 {name=CG2 model=cap_mim_m3_1 W=15 
 T {matches CG1} 3060 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 30 0 0 {name=l162 lab=gb}
 C {lab_pin.sym} 3020 90 0 0 {name=l163 lab=vss}
-T {estimated wire loads} -100 560 0 0 0.25 0.25 {}
-C {parax_cap.sym} -100 640 0 0 {name=C1 gnd=0 value=6f m=1}
-C {lab_pin.sym} -100 630 0 0 {name=l164 lab=cs}
-C {parax_cap.sym} -20 640 0 0 {name=C2 gnd=0 value=5f m=1}
-C {lab_pin.sym} -20 630 0 0 {name=l165 lab=fa}
-C {parax_cap.sym} 60 640 0 0 {name=C3 gnd=0 value=5f m=1}
-C {lab_pin.sym} 60 630 0 0 {name=l166 lab=fb}
-C {parax_cap.sym} 140 640 0 0 {name=C4 gnd=0 value=3f m=1}
-C {lab_pin.sym} 140 630 0 0 {name=l167 lab=sa1}
-C {parax_cap.sym} 220 640 0 0 {name=C5 gnd=0 value=3f m=1}
-C {lab_pin.sym} 220 630 0 0 {name=l168 lab=sa2}
-C {parax_cap.sym} 300 640 0 0 {name=C6 gnd=0 value=2f m=1}
-C {lab_pin.sym} 300 630 0 0 {name=l169 lab=pa}
-C {parax_cap.sym} 380 640 0 0 {name=C7 gnd=0 value=2f m=1}
-C {lab_pin.sym} 380 630 0 0 {name=l170 lab=pb}
-C {parax_cap.sym} 460 640 0 0 {name=C8 gnd=0 value=4f m=1}
-C {lab_pin.sym} 460 630 0 0 {name=l171 lab=da}
-C {parax_cap.sym} 540 640 0 0 {name=C9 gnd=0 value=5f m=1}
-C {lab_pin.sym} 540 630 0 0 {name=l172 lab=out}
-C {parax_cap.sym} 620 640 0 0 {name=C10 gnd=0 value=4f m=1}
-C {lab_pin.sym} 620 630 0 0 {name=l173 lab=ga}
-C {parax_cap.sym} 700 640 0 0 {name=C11 gnd=0 value=4f m=1}
-C {lab_pin.sym} 700 630 0 0 {name=l174 lab=gb}
-C {parax_cap.sym} 780 640 0 0 {name=C12 gnd=0 value=2f m=1}
-C {lab_pin.sym} 780 630 0 0 {name=l175 lab=lsa}
-C {parax_cap.sym} 860 640 0 0 {name=C13 gnd=0 value=2f m=1}
-C {lab_pin.sym} 860 630 0 0 {name=l176 lab=lsb}
-C {parax_cap.sym} 940 640 0 0 {name=C14 gnd=0 value=2f m=1}
-C {lab_pin.sym} 940 630 0 0 {name=l177 lab=lsr}
-C {parax_cap.sym} 1020 640 0 0 {name=C15 gnd=0 value=3f m=1}
-C {lab_pin.sym} 1020 630 0 0 {name=l178 lab=vfr}
-C {parax_cap.sym} 1100 640 0 0 {name=C16 gnd=0 value=2f m=1}
-C {lab_pin.sym} 1100 630 0 0 {name=l179 lab=ta}
-C {parax_cap.sym} 1180 640 0 0 {name=C17 gnd=0 value=2f m=1}
-C {lab_pin.sym} 1180 630 0 0 {name=l180 lab=tb}
-C {parax_cap.sym} 1260 640 0 0 {name=C18 gnd=0 value=2f m=1}
-C {lab_pin.sym} 1260 630 0 0 {name=l181 lab=ka}
-C {parax_cap.sym} 1340 640 0 0 {name=C19 gnd=0 value=2f m=1}
-C {lab_pin.sym} 1340 630 0 0 {name=l182 lab=kb}
-C {parax_cap.sym} 1420 640 0 0 {name=C20 gnd=0 value=4f m=1}
-C {lab_pin.sym} 1420 630 0 0 {name=l183 lab=vcp}
-C {parax_cap.sym} 1500 640 0 0 {name=C21 gnd=0 value=6f m=1}
-C {lab_pin.sym} 1500 630 0 0 {name=l184 lab=nsink}
-C {parax_cap.sym} 1580 640 0 0 {name=C22 gnd=0 value=3f m=1}
-C {lab_pin.sym} 1580 630 0 0 {name=l185 lab=na}
-C {parax_cap.sym} 1660 640 0 0 {name=C23 gnd=0 value=3f m=1}
-C {lab_pin.sym} 1660 630 0 0 {name=l186 lab=nb}
-C {parax_cap.sym} 1740 640 0 0 {name=C24 gnd=0 value=2f m=1}
-C {lab_pin.sym} 1740 630 0 0 {name=l187 lab=nsr}
-C {parax_cap.sym} 1820 640 0 0 {name=C25 gnd=0 value=4f m=1}
-C {lab_pin.sym} 1820 630 0 0 {name=l188 lab=inp}
-C {parax_cap.sym} 1900 640 0 0 {name=C26 gnd=0 value=4f m=1}
-C {lab_pin.sym} 1900 630 0 0 {name=l189 lab=inn}
-C {parax_cap.sym} 1980 640 0 0 {name=C27 gnd=0 value=3f m=1}
-C {lab_pin.sym} 1980 630 0 0 {name=l190 lab=az}

@@ -153,34 +153,49 @@ the figures of that run, the fix and the run that covers it.
        -75 mV or +65 mV. About 1 mV was left at V0 with the sign of the last
        result, so inl read 0.247% and the 1 nF gain error 0.82%.
      - blocks inl and gain_error
-     - FIX13
-     - COVER13
+     - The plates land on vbq, a unity-gain copy of vbp in shbuf
+       (vbp_replica), for tick 38 and move to vbp at tick 39, so the
+       filtered follower only sees the copy's offset. inl reads 0.045%,
+       0.062% and 0.055% at tt, ss_cold and ff_hot on the schematic. About
+       150 uV of memory is still left after +20 nA at ss_cold (design note
+       4.4), which stands in signoff/pending.
+     - chain (vbp_step_zero_uv, row vbp_memory_zero, with the
+       +-20 nA steps printed), inl and trim at every corner
    * - 14
      - ff_hot: the noise bench referred its figure through the gain at code
        32 (4.39 pF), so 8.65 pA read stood for about 9.5 pA at the trimmed
        5.00 pF, and the CMFB's switched-capacitor noise was not counted.
      - noise judged at the wrong gain
-     - FIX14
-     - COVER14
+     - The noise bench measures C_F at codes 0 and 63, picks the code
+       nearest 5.00 pF, prints each part and bounds the CMFB's kT/C. The
+       folding sinks are L = 4, which cuts their flicker noise. The schematic
+       reads 7.52, 6.83 and 8.41 pA at tt, ss_cold and ff_hot.
+     - noise at every corner (noise_code and each part)
    * - 15
      - ff_hot, 40 samples: the offset before autozero had a sigma of
        1.54 mV, and the low end of the autozero window lay 2.7 sigma below
        the mean of az.
      - yield of the offset row
-     - FIX15
-     - COVER15
+     - The auxiliary pair has two pbias units a side and is referred to
+       inp, so az rests at vref in the middle of the output range. The
+       window covers at least 5.1 sigma on each side.
+     - az_range (rows autozero_window_low and _high), offset
+       (row offset_before_autozero_sigma)
    * - 16
      - ss_cold: vbp still moved by 0.97 mV between 10 us and 20 us after en,
        while the first conversion after wake-up was delivered as valid.
      - first conversion after wake-up
-     - FIX16
-     - COVER16
+     - Not mended. ``make wake`` repeats +20 nA three times after
+       wake-up. The first conversion reads 131 uV more than the third at
+       ss_cold and 205.5 uV less at ff_hot, against 0.2 mV (0.05% of full
+       scale), so ff_hot misses by 5.5 uV and stands in signoff/pending.
+     - ``make wake`` (doc/design_notes.rst, section 5)
    * - 17
      - tt, 1 nF, code 32: we sat about 0.2 mV below its autozero level in
        the window, C_dl followed it, and a step of current read 3.6%, 0.9%
        and 0.2% low over the next conversions.
      - calibration and settling with 1 nF
-     - The mechanism is written into the design notes (1.41). The trim stays
+     - The mechanism is written into the design notes (2.2). The trim stays
        picked with the electrode in use, and the model carries the term.
      - ``make memory`` (doc/records/memory.md); the model bench comes with
        the model
@@ -189,8 +204,8 @@ the figures of that run, the fix and the run that covers it.
        1 nF trim alone 36 minutes at tt.
      - CI time with extraction
      - The trim's runs of one step are independent and run side by side,
-       each current in its own run (design note 1.42).
-     - bench times in the design notes, section 2
+       each current in its own run (design note 2.3).
+     - bench times in the design notes, section 6
    * - 19
      - Four schematics were written by a program from size tables.
      - maintenance
@@ -204,7 +219,7 @@ the figures of that run, the fix and the run that covers it.
      - A fold-node current step for the boosters (equal steps into both fold
        nodes, so the main loop stays still), and a common-mode bench for the
        CMFB, each with a project row.
-     - boost_loop (boost_loop_overshoot), COVER20
+     - boost_loop (boost_loop_overshoot), cmfb_loop (buffer_cm_phase_margin)
    * - 21
      - Every corner, 1 nF: SW_XS had no dummies, against the requirement of
        compensated reset and autozero switches.

@@ -300,6 +300,17 @@ through on the schematic.
    of the same code and current is not repeated. Both electrodes at tt took
    23 minutes together while the machine carried a load of about 13.
 
+2.4 First memory record
+   The memory record in doc/records/memory.md was run with the 20 pF
+   electrode on the schematic of the first cut with the SW_XS dummies,
+   before the OTA and hold-plate changes of sections 3 and 4 (``make
+   memory``, 20 pF only; its 1 nF runs were stopped). Each current is held
+   four cycles. After the step from +20 nA to -20 nA the first conversion
+   read 2.8 mV (0.8%) more than the settled ones at ss_cold and 1.0 mV at
+   tt, and the first zero-current conversion after -20 nA read +0.93 mV at
+   ss_cold, which is the plate memory of section 4. The levels of we are
+   those of note 2.2 (about -0.22 mV in the window at +20 nA at tt).
+
 3. Noise and autozero window
 ----------------------------
 
@@ -605,7 +616,72 @@ limit is 0.2 mV, 0.05% of full scale.
      - 455.610 mV
      - -206 uV, over the limit
 
-6. Bench run times
+6. Drawing the integrator
+------------------------
+
+Each failure below was met while the integrator core was drawn in
+layout/integrator.tcl and checked with signoff/integrator.toml. The figures
+come from the extracted layout unless a note says otherwise.
+
+6.1 Phase margin lost to the model bins
+   The first extracted core gave 58.8 degrees of integrate-phase margin at
+   tt (loop, 20 pF) against 94.5 degrees on the schematic, and 64.7 degrees
+   with every extracted wire capacitance removed, so the wiring was not the
+   cause. The sinks M9 and M10 (then nf = 17 with 2 um fingers), MB6 and MB5
+   had been drawn as fewer, wider fingers, and the kit's models are binned by finger
+   width, so different binned devices were simulated. Every unit now keeps
+   the schematic's finger width, and the margin is 90.7 degrees at tt.
+
+6.2 MIM units too close
+   A 6.0 um by 4.6 um grid broke the bottom plate spacing (capm.2b, 1.2 um)
+   and the MIM to unrelated metal3 spacing (capm.11, 1.34 um). The grid is
+   now 6.8 um by 5.4 um.
+
+6.3 Shorted ring units left in the netlist
+   The bit lines first left the MIM area through ring units shorted onto
+   the bit net. lvs does not drop a shorted MIM, so it found extra
+   capacitors on b0 to b5, out and az. Every ring unit now sits on vss, the
+   bottom ring row is 1 um lower, and each exit rises through a via4 and
+   passes over the ring on metal5.
+
+6.4 Open we strap
+   The metal5 strap of the lowest trim row lay below the metal5 plate over
+   C_F0, so one unit of every bit had its top plate open. A metal5 bar now
+   joins all straps.
+
+6.5 Resistor length read back short
+   Magic reads the 0.5 um body of RR back from GDS 0.175 um shorter than
+   drawn, where the other widths come back 0.16 um longer, and lvs found RR
+   at 276 um against 280 um. Its segments are now drawn that much longer.
+
+6.6 Short tracks and spines
+   Tracks and spines with one via fell under the metal3 and metal4 minimum
+   area. Both now have a minimum length.
+
+6.7 Parasitic between MIM plates
+   Magic extracts a capacitance between the plates of every MIM in addition
+   to the device itself, 1.5 fF on a 30 fF unit and 170 fF on C_F0, which
+   the kit's MIM model already holds. With the wiring, C_F at code 32 reads
+   5.25 pF at tt against 5.00 pF on the schematic, and 5.90 pF at ss_cold.
+   The noise bench, which trims to its own C_F, picks code 24 at tt, 8 at
+   ss_cold and 45 at ff_hot on the extracted core. At the fixed code 32 the
+   chain bench reads a full-scale error of 4.80% at tt (extracted), where the
+   schematic reads 0.35%, and about 4.4 points of that come from the double
+   count. The trim procedure measures C_F, so the layout was not changed for
+   it.
+
+6.8 Offset from control lines beside az
+   The first extracted core read -235 uV to -165 uV of offset after
+   autozero at tt (offset bench, 40 samples) against -7 uV to 1 uV on the
+   schematic. C_OFF's node az ran beside azin (2.3 fF), rstd (1.4 fF) and,
+   along the stubs of SW_AZ, out (3.7 fF). A 2 fF kick of 1.8 V on 0.5 pF
+   moves az by 7 mV, about 120 uV at the input through the gain ratio of 60.
+   The switch rows now lie next to the MIM area, the az and we spines stand
+   where no stub runs under them, and the tracks nearest each row carry vss,
+   az, vref, vdd, we and out. With the OTA of L = 4 sinks the offset row reads
+   -70 uV at tt (3 sigma, extracted) against 8 uV on the schematic.
+
+7. Bench run times
 ------------------
 
 The times below are the wall-clock time of one run of each bench at the
@@ -644,68 +720,3 @@ of CPU in the same conditions.
 The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the
 time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
-
-7. Drawing the integrator
-------------------------
-
-Each failure below was met while the integrator core was drawn in
-layout/integrator.tcl and checked with signoff/integrator.toml. The figures
-come from the extracted layout unless a note says otherwise.
-
-7.1 Phase margin lost to the model bins
-   The first extracted core gave 58.8 degrees of integrate-phase margin at
-   tt (loop, 20 pF) against 94.5 degrees on the schematic, and 64.7 degrees
-   with every extracted wire capacitance removed, so the wiring was not the
-   cause. The sinks M9 and M10 (then nf = 17 with 2 um fingers), MB6 and MB5
-   had been drawn as fewer, wider fingers, and the kit's models are binned by finger
-   width, so different binned devices were simulated. Every unit now keeps
-   the schematic's finger width, and the margin is 90.7 degrees at tt.
-
-7.2 MIM units too close
-   A 6.0 um by 4.6 um grid broke the bottom plate spacing (capm.2b, 1.2 um)
-   and the MIM to unrelated metal3 spacing (capm.11, 1.34 um). The grid is
-   now 6.8 um by 5.4 um.
-
-7.3 Shorted ring units left in the netlist
-   The bit lines first left the MIM area through ring units shorted onto
-   the bit net. lvs does not drop a shorted MIM, so it found extra
-   capacitors on b0 to b5, out and az. Every ring unit now sits on vss, the
-   bottom ring row is 1 um lower, and each exit rises through a via4 and
-   passes over the ring on metal5.
-
-7.4 Open we strap
-   The metal5 strap of the lowest trim row lay below the metal5 plate over
-   C_F0, so one unit of every bit had its top plate open. A metal5 bar now
-   joins all straps.
-
-7.5 Resistor length read back short
-   Magic reads the 0.5 um body of RR back from GDS 0.175 um shorter than
-   drawn, where the other widths come back 0.16 um longer, and lvs found RR
-   at 276 um against 280 um. Its segments are now drawn that much longer.
-
-7.6 Short tracks and spines
-   Tracks and spines with one via fell under the metal3 and metal4 minimum
-   area. Both now have a minimum length.
-
-7.7 Parasitic between MIM plates
-   Magic extracts a capacitance between the plates of every MIM in addition
-   to the device itself, 1.5 fF on a 30 fF unit and 170 fF on C_F0, which
-   the kit's MIM model already holds. With the wiring, C_F at code 32 reads
-   5.25 pF at tt against 5.00 pF on the schematic, and 5.90 pF at ss_cold.
-   The noise bench, which trims to its own C_F, picks code 24 at tt, 8 at
-   ss_cold and 45 at ff_hot on the extracted core. At the fixed code 32 the
-   chain bench reads a full-scale error of 4.80% at tt (extracted), where the
-   schematic reads 0.35%, and about 4.4 points of that come from the double
-   count. The trim procedure measures C_F, so the layout was not changed for
-   it.
-
-7.8 Offset from control lines beside az
-   The first extracted core read -235 uV to -165 uV of offset after
-   autozero at tt (offset bench, 40 samples) against -7 uV to 1 uV on the
-   schematic. C_OFF's node az ran beside azin (2.3 fF), rstd (1.4 fF) and,
-   along the stubs of SW_AZ, out (3.7 fF). A 2 fF kick of 1.8 V on 0.5 pF
-   moves az by 7 mV, about 120 uV at the input through the gain ratio of 60.
-   The switch rows now lie next to the MIM area, the az and we spines stand
-   where no stub runs under them, and the tracks nearest each row carry vss,
-   az, vref, vdd, we and out. With the OTA of L = 4 sinks the offset row reads
-   -70 uV at tt (3 sigma, extracted) against 8 uV on the schematic.

@@ -229,3 +229,63 @@ the figures of that run, the fix and the run that covers it.
        memory sets it (17), not the switch.
      - ``make memory`` (zero_mv with each electrode at every corner), trim
        (trim_zero_mv)
+
+4. Review of the second cut
+---------------------------
+
+The changes made after the first cut's review (the auxiliary pair referred
+to inp, the hold plates returned through vbp_replica, the SW_XS dummies, the
+trim procedure's split and the drawn integrator) were read by a reviewer who
+had no part in them, with the requirements, the plan and the netlists, and
+worked by hand with the kit's parameters. Nothing was simulated for this
+reading. The reviewer found the OTA change, the SW_XS dummies and the trim
+procedure sound for the cases worked (the window's ends at ss_cold, the
+dummies' charge at tick 31, and the linear law below code 12), and reported
+the four cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - tt, code 32, extracted: the kit's model gives 4.046 pF for the drawn
+       C_F0 and 30.5 fF a unit, 5.02 pF at code 32, while the extracted
+       netlist holds 5.25 pF. The metal4 to metal3 overlap across the
+       plates is counted on top of the MIM devices, so the chain reads
+       4.80% against the 3% of function_tt, and about 15.2% at ss_cold
+       against 16%.
+     - blocks function_tt
+     - None in the layout, because the count is the extraction's. The
+       rows stand in signoff/pending with reasons that start with 'tool:',
+       and the trim takes the count out.
+     - chain at tt and ss_cold, extracted and with ``--schematic``
+   * - 23
+     - ss_cold, 1 nF, extracted: the law gives C_F(n) = 4.70 pF +
+       37.6 fF n, so the ideal code falls near 2.4, one code is 0.78% and
+       the rounding reaches 0.39%, which takes the gain-error budget from
+       0.52% to 0.56% of the 0.6% row.
+     - costs margin on gain_error
+     - None yet. The trim prints the ideal code and the signed error.
+     - trim at ss_cold with cel = 1n, extracted
+   * - 24
+     - ss_cold: after +20 nA the replica is still 4.4 mV short at the end of
+       tick 38, vbp dips by 2.9 mV at tick 39, and about 150 uV reaches the
+       next V1 - V0. vbp_memory_zero sees only the conversion after -20 nA,
+       and -20 nA reads 0.26% more than +20 nA.
+     - costs margin on gain_error and inl
+     - None yet. It stands in signoff/pending (vbp_memory_full_scale).
+     - chain in the order -20, +20, 0 nA at ss_cold; inl at ss_cold
+   * - 25
+     - Every corner: the replica's pair and mirror give about 2.7 mV of
+       offset sigma by the kit's mismatch figures, 8 mV at 3 sigma on top of
+       3.5 mV, so the tick-39 dip can reach about 5.8 mV a cycle, twice the
+       largest seen.
+     - costs margin on inl and the first conversion after wake-up
+     - None yet. No run draws mismatch in shbuf, which stands in
+       signoff/pending (replica_mismatch).
+     - chain and ``make wake`` with mismatch samples of vbp_replica

@@ -617,7 +617,7 @@ limit is 0.2 mV, 0.05% of full scale.
      - -206 uV, over the limit
 
 6. Drawing the integrator
-------------------------
+-------------------------
 
 Each failure below was met while the integrator core was drawn in
 layout/integrator.tcl and checked with signoff/integrator.toml. The figures

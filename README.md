@@ -20,25 +20,31 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-Every figure comes from the schematic (transistor-level netlists of the xschem cells with estimated wire loads); nothing has been extracted yet. The table below gives the figures of the `make test` run on a clean clone of this revision (signoff run of signoff/ammeter.toml, schematic at every corner). Rows not met stand in signoff/pending with their reasons.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn, and every bench of signoff/ammeter.toml simulates its extracted netlist (capacitance only) beside the schematics of the other blocks. The table below gives the figures of single `signoff sim signoff/ammeter.toml BENCH --corner CORNER` runs made while this revision was built, each marked with the netlist it used; `make test` judges every row again at every corner. Rows not met stand in signoff/pending with their reasons.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Full-scale error at code 32 (function) | 3% at tt, 16% | 0.35% | 11.4% | 14.1% |
-| V1 − V0 at +20 / −20 nA, code 32 | | 399.9 / −401.4 mV | 354.3 / −356.7 mV | 455.3 / −456.4 mV |
-| Gain error after trim, 20 pF (code) | 0.6% | 0.04% (32) | 0.19% (13) | 0.04% (56) |
-| Gain error after trim, 1 nF (code) | 0.6% | 0.20% (27) | 0.82% (7), pending | 0.22% (52) |
-| INL of full scale | 0.2% | 0.094% | 0.247%, pending | 0.050% |
-| Noise per sample, 20 pF | 10 pA | 8.9 pA | 9.97 pA | 8.6 pA |
-| Supply current | 75 uA at tt | 55.4 uA | | |
-| Power-down current | 1 uA at ff_hot | | | 0.15 uA |
-| Integrator phase margin, 20 pF | 55° | 94° | 105° | 88° |
-| Autozero loop phase margin | 55° | 90° | 90° | 90° |
-| Buffer phase margin | 55° | 89° | 89° | 89° |
-| Buffer common mode | ±25 mV | −10.3 mV | 20.9 mV | −19.5 mV |
-| Bias settling | 10 us | 0.56 us | 0.71 us | 0.44 us |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Full-scale error at code 32 (function) | 3% at tt, 16% | 0.20% | 11.4% | 14.0% | schematic |
+| Full-scale error at code 32 (function) | 3% at tt, 16% | 4.80%, pending (tool) | | | extracted |
+| V1 − V0 at +20 / −20 nA, code 32 | | 400.2 / −400.8 mV | 354.3 / −355.2 mV | 455.4 / −456.0 mV | schematic |
+| Gain error after trim, 20 pF (code) | 0.6% | 0.05% (32) | | | schematic, before the OTA and hold-plate changes |
+| Gain error after trim, 1 nF (code) | 0.6% | 0.26% (27) | | | schematic, before the OTA and hold-plate changes |
+| INL of full scale | 0.2% | 0.045% | 0.062% | 0.055% | schematic |
+| Noise per sample, 20 pF (code) | 10 pA | 7.54 pA (24) | 6.83 pA (8) | 8.42 pA (45) | extracted |
+| Offset after autozero, 3 sigma of 40 | ±150 uV | −69.7 uV | −64.2 uV | −75.4 uV | extracted, code 0 |
+| Supply current | 75 uA at tt | 63.2 uA | | | schematic |
+| Power-down current | 1 uA at ff_hot | | | 0.15 uA | schematic |
+| Integrator phase margin, 20 pF / 1 nF | 55° | 78.4° / 83.7° | 87.9° / 92.7° | 71.9° / 77.8° | extracted |
+| Autozero loop phase margin | 55° | 89.8° | 90.1° | 89.8° | extracted |
+| Buffer phase margin | 55° | 89° | 89° | 89° | schematic |
+| Buffer common-mode loop phase margin | 55° (project) | 89.7° | 89.7° | 89.6° | schematic |
+| Gain-boost loop overshoot | 13% (project) | 5.0% to 7.4% over every corner and crossing | | | schematic |
+| Buffer common mode | ±25 mV | −10.3 mV | 20.9 mV | −20.5 mV | schematic |
+| Bias settling | 10 us | 0.57 us | 0.71 us | 0.47 us | schematic |
+| Autozero window, offset before autozero | ±7.5 mV (project) | −9.0 to +14.5 mV | −10.0 to +12.0 mV | −8.0 to +13.5 mV | schematic |
+| OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 91.6 dB | 88.5 dB, pending | 77.7 dB, pending | schematic |
 
-The offset after autozero meets ±150 uV over 40 mismatch samples at each corner and both trim codes. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
+Magic's extraction counts the metal4 to metal3 overlap across every MIM plate on top of the MIM device, which puts C_F at code 32 at 5.25 pF at tt against the kit model's 5.02 pF for the drawn plates (design review 22). The trim takes it out, so the untrimmed function rows on the extracted core stand in signoff/pending with reasons that start with 'tool:'. The offset before autozero has a sigma of about 1.55 mV at every corner. The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 
 ## Use
 

@@ -2,12 +2,10 @@
 # test_memory_bench.py   step record against a stand-in simulator
 # ============================================================================
 
-import os
-import re
-import stat
-import sys
-
 import pytest
+
+from stand_in import figures
+import stand_in
 
 from ammeter import memory_bench
 
@@ -31,19 +29,7 @@ for current in currents:
 
 @pytest.fixture
 def simulator(tmp_path, monkeypatch):
-    tool = tmp_path / "bin" / "ngspice"
-    tool.parent.mkdir()
-    tool.write_text(FAKE.replace("PYTHON", sys.executable))
-    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
-    return tmp_path
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+    return stand_in.install(FAKE, tmp_path, monkeypatch)
 
 
 def test_staircase_readings_follow_each_current(simulator, monkeypatch, capsys):

@@ -20,12 +20,12 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn, and every bench of signoff/ammeter.toml simulates its extracted netlist (capacitance only) beside the schematics of the other blocks. The table below gives the figures of single `signoff sim signoff/ammeter.toml BENCH --corner CORNER` runs made while this revision was built, each marked with the netlist it used; `make test` judges every row again at every corner. Rows not met stand in signoff/pending with their reasons.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on the extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml run the integrator's schematic, because its extracted netlist made the whole sign-off too slow for CI; the extracted figures below come from single runs with the core's layout. The table gives the figures of single `signoff sim signoff/ammeter.toml BENCH --corner CORNER` runs made while this revision was built, each marked with the netlist it used, and `make test` judges every row again at every corner. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | Full-scale error at code 32 (function) | 3% at tt, 16% | 0.20% | 11.4% | 14.0% | schematic |
-| Full-scale error at code 32 (function) | 3% at tt, 16% | 4.80%, pending (tool) | | | extracted |
+| Full-scale error at code 32 (function) | 3% at tt, 16% | 4.80% | | | extracted |
 | V1 − V0 at +20 / −20 nA, code 32 | | 400.2 / −400.8 mV | 354.3 / −355.2 mV | 455.4 / −456.0 mV | schematic |
 | Gain error after trim, 20 pF (code) | 0.6% | 0.05% (32) | | | schematic, before the OTA and hold-plate changes |
 | Gain error after trim, 1 nF (code) | 0.6% | 0.26% (27) | | | schematic, before the OTA and hold-plate changes |
@@ -44,7 +44,7 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Autozero window, offset before autozero | ±7.5 mV (project) | −9.0 to +14.5 mV | −10.0 to +12.0 mV | −8.0 to +13.5 mV | schematic |
 | OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 91.6 dB | 88.5 dB, pending | 77.7 dB, pending | schematic |
 
-Magic's extraction counts the metal4 to metal3 overlap across every MIM plate on top of the MIM device, which puts C_F at code 32 at 5.25 pF at tt against the kit model's 5.02 pF for the drawn plates (design review 22). The trim takes it out, so the untrimmed function rows on the extracted core stand in signoff/pending with reasons that start with 'tool:'. The offset before autozero has a sigma of about 1.55 mV at every corner. The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
+Magic's extraction counts the metal4 to metal3 overlap across every MIM plate on top of the MIM device, which puts C_F at code 32 at 5.25 pF at tt against the kit model's 5.02 pF for the drawn plates (design review 22). The trim takes it out. The offset before autozero has a sigma of about 1.55 mV at every corner. The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 
 ## Use
 

@@ -681,6 +681,19 @@ come from the extracted layout unless a note says otherwise.
    az, vref, vdd, we and out. With the OTA of L = 4 sinks the offset row reads
    -70 uV at tt (3 sigma, extracted) against 8 uV on the schematic.
 
+6.9 Extracted core too slow for CI
+   In the extracted core every finger is its own device (213 transistors
+   against 43 in the OTA's schematic and a few dozen around it), and the
+   dummy ring adds 121 MIM devices. A two-cycle run of the trim procedure
+   took more than 6 minutes of CPU on it against about 2 on the schematic,
+   and one chain about 14 minutes, so a whole sign-off with the extracted
+   core was estimated at 100 minutes or more on 8 cores, too near CI's limit of
+   120. The readout's benches run the integrator's schematic, with the
+   estimated loads of its main nets in the integrator wrapper, and the drawn
+   core is signed off in signoff/integrator.toml (drc, lvs and the
+   integrate-phase margin, extracted). A netlist with parallel fingers
+   merged might remove much of the cost, and was not tried.
+
 7. Bench run times
 ------------------
 

@@ -205,7 +205,7 @@ the figures of that run, the fix and the run that covers it.
      - CI time with extraction
      - The trim's runs of one step are independent and run side by side,
        each current in its own run (design note 2.3).
-     - bench times in the design notes, section 6
+     - bench times in the design notes, section 7; design note 6.9
    * - 19
      - Four schematics were written by a program from size tables.
      - maintenance
@@ -260,9 +260,10 @@ the four cases below.
        4.80% against the 3% of function_tt, and about 15.2% at ss_cold
        against 16%.
      - blocks function_tt
-     - None in the layout, because the count is the extraction's. The
-       rows stand in signoff/pending with reasons that start with 'tool:',
-       and the trim takes the count out.
+     - None in the layout, because the count is the extraction's, and the
+       trim takes it out. The readout's rows run the integrator's schematic
+       in CI (design note 6.9), and the extracted readout stands in
+       signoff/pending (extracted_readout) with this count.
      - chain at tt and ss_cold, extracted and with ``--schematic``
    * - 23
      - ss_cold, 1 nF, extracted: the law gives C_F(n) = 4.70 pF +

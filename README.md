@@ -20,29 +20,34 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on the extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml run the integrator's schematic, because its extracted netlist made the whole sign-off too slow for CI; the extracted figures below come from single runs with the core's layout. The table gives the figures of single `signoff sim signoff/ammeter.toml BENCH --corner CORNER` runs made while this revision was built, each marked with the netlist it used, and `make test` judges every row again at every corner. Rows not met stand in signoff/pending with their reasons.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on the extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml run the integrator's schematic, because its extracted netlist made the whole sign-off too slow for CI; the extracted figures below come from single runs with the core's layout. The table below gives the worst figure of each row over tt, ss_cold and ff_hot from one `make test` run on a clean clone of this revision (62 minutes on 8 cores; signoff/ammeter.toml ended SIGNOFF OPEN with only pending rows open, signoff/integrator.toml SIGNOFF PASS). Figures marked extracted come from single `signoff sim` runs with the core's layout. Rows not met stand in signoff/pending with their reasons.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|
-| Full-scale error at code 32 (function) | 3% at tt, 16% | 0.20% | 11.4% | 14.0% | schematic |
-| Full-scale error at code 32 (function) | 3% at tt, 16% | 4.80% | | | extracted |
-| V1 − V0 at +20 / −20 nA, code 32 | | 400.2 / −400.8 mV | 354.3 / −355.2 mV | 455.4 / −456.0 mV | schematic |
-| Gain error after trim, 20 pF (code) | 0.6% | 0.05% (32) | | | schematic, before the OTA and hold-plate changes |
-| Gain error after trim, 1 nF (code) | 0.6% | 0.26% (27) | | | schematic, before the OTA and hold-plate changes |
-| INL of full scale | 0.2% | 0.045% | 0.062% | 0.055% | schematic |
-| Noise per sample, 20 pF (code) | 10 pA | 7.54 pA (24) | 6.83 pA (8) | 8.42 pA (45) | extracted |
-| Offset after autozero, 3 sigma of 40 | ±150 uV | −69.7 uV | −64.2 uV | −75.4 uV | extracted, code 0 |
-| Supply current | 75 uA at tt | 63.2 uA | | | schematic |
-| Power-down current | 1 uA at ff_hot | | | 0.15 uA | schematic |
-| Integrator phase margin, 20 pF / 1 nF | 55° | 78.4° / 83.7° | 87.9° / 92.7° | 71.9° / 77.8° | extracted |
-| Autozero loop phase margin | 55° | 89.8° | 90.1° | 89.8° | extracted |
-| Buffer phase margin | 55° | 89° | 89° | 89° | schematic |
-| Buffer common-mode loop phase margin | 55° (project) | 89.7° | 89.7° | 89.6° | schematic |
-| Gain-boost loop overshoot | 13% (project) | 5.0% to 7.4% over every corner and crossing | | | schematic |
-| Buffer common mode | ±25 mV | −10.3 mV | 20.9 mV | −20.5 mV | schematic |
-| Bias settling | 10 us | 0.57 us | 0.71 us | 0.47 us | schematic |
-| Autozero window, offset before autozero | ±7.5 mV (project) | −9.0 to +14.5 mV | −10.0 to +12.0 mV | −8.0 to +13.5 mV | schematic |
-| OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 91.6 dB | 88.5 dB, pending | 77.7 dB, pending | schematic |
+| Row | Limit | Worst (where) | Netlist |
+|---|---|---|---|
+| Full-scale error at code 32, tt (function) | 3% | 0.20% | schematic |
+| Full-scale error at code 32, every corner | 16% | 14.0% (ff_hot) | schematic |
+| Full-scale error at code 32, tt | 3% | 4.80% | extracted, pending (extracted_readout) |
+| Gain error after trim, 20 pF and 1 nF | 0.6% | 0.29% (ss_cold, 20 pF, code 14) | schematic |
+| INL of full scale | 0.2% | 0.061% (ss_cold) | schematic |
+| Offset after autozero, mean ± 3 sigma of 40, codes 0 and 63 | ±150 uV | 8.2 uV (ff_hot) | schematic |
+| Offset after autozero, 3 sigma of 40, code 0 | ±150 uV | −75.4 uV (ff_hot) | extracted |
+| Noise per sample, 20 pF | 10 pA | 8.42 pA (ff_hot) | schematic |
+| Noise per sample, 20 pF | 10 pA | 8.42 pA (ff_hot) | extracted |
+| Supply current at tt | 75 uA | 63.7 uA | schematic |
+| Power-down current at ff_hot | 1 uA | 0.15 uA | schematic |
+| Integrator phase margin, 20 pF and 1 nF | 55° | 77.9° (ff_hot, 1 nF) | schematic |
+| Integrator phase margin, 20 pF and 1 nF | 55° | 71.9° (ff_hot, 20 pF) | extracted, signoff/integrator.toml |
+| Autozero loop phase margin | 55° | 89.6° | schematic |
+| Buffer phase margin | 55° | 88.8° | schematic |
+| Buffer common-mode loop phase margin | 55° (project) | 89.6° | schematic |
+| Gain-boost loop overshoot | 13% (project) | 6.7% (tt) | schematic |
+| Buffer common mode | ±25 mV | 20.9 mV (ss_cold) | schematic |
+| Bias settling | 10 us | 0.71 us (ss_cold) | schematic |
+| Plate node step after −20 nA | ±40 uV (project) | 9 uV (tt) | schematic |
+| Autozero window | ±7.5 mV (project) | −8.0 mV (ff_hot), +12.0 mV (ss_cold) | schematic |
+| Offset before autozero, sigma | 1600 uV (project) | 1555 uV (ss_cold) | schematic |
+| OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 77.7 dB (ff_hot), pending | schematic |
+| Zero-input error at 70 °C (stretch) | 20 pA | 1.1 pA | schematic |
 
 Magic's extraction counts the metal4 to metal3 overlap across every MIM plate on top of the MIM device, which puts C_F at code 32 at 5.25 pF at tt against the kit model's 5.02 pF for the drawn plates (design review 22). The trim takes it out. The offset before autozero has a sigma of about 1.55 mV at every corner. The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 

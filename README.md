@@ -20,7 +20,7 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on the extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml run the integrator's schematic, because its extracted netlist made the whole sign-off too slow for CI; the extracted figures below come from single runs with the core's layout. The table below gives the worst figure of each row over tt, ss_cold and ff_hot from one `make test` run on a clean clone of this revision (62 minutes on 8 cores; signoff/ammeter.toml ended SIGNOFF OPEN with only pending rows open, signoff/integrator.toml SIGNOFF PASS). Figures marked extracted come from single `signoff sim` runs with the core's layout. Rows not met stand in signoff/pending with their reasons.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on the extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml run the integrator's schematic, because its extracted netlist made the whole sign-off too slow for CI. The table below gives the worst figure of each row over tt, ss_cold and ff_hot from one `make test` run on a clean clone of the revision before this documentation commit (62 minutes on 8 cores; signoff/ammeter.toml ended SIGNOFF OPEN with only pending rows open, signoff/integrator.toml SIGNOFF PASS). Figures marked extracted come from single `signoff sim` runs with the core's layout. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst (where) | Netlist |
 |---|---|---|---|

@@ -10,9 +10,9 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl layout plot chain wake test unit signoff clean memory mismatch crossings
+.PHONY: all cells rtl layout pex plot chain wake test unit signoff clean memory mismatch crossings
 
-all: cells rtl layout
+all: cells rtl layout pex
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -40,6 +40,19 @@ build/gds/integrator.gds: layout/integrator.tcl
 	@rm -f $@
 	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/integrator.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/integrator.log; exit 1; }
+
+# The readout's benches simulate this netlist. Magic writes a merged
+# device's count as M, which ngspice multiplies by, and the kit's mismatch
+# reads mult, so both are given. Magic's note on floating nets is dropped.
+pex: build/pex/integrator_core.spice
+
+build/pex/integrator_core.spice: build/gds/integrator.gds layout/extract.tcl
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/integrator_core.merged.spice
+	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/extract.log 2>&1
+	@test -s $(@D)/integrator_core.merged.spice || { tail -20 $(@D)/extract.log; exit 1; }
+	sed -e 's/ \*\*FLOATING//' -e 's/ M=\([0-9][0-9]*\)$$/ M=\1 mult=\1/' \
+	  $(@D)/integrator_core.merged.spice > $@
 
 plot: build/gds/integrator.gds
 	$${PYTHON_EXE:-python3} layout/plot.py

@@ -4,7 +4,6 @@
 
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .readings import read_tagged
@@ -84,27 +83,3 @@ def run(folder, name, cel, code, currents_na, repeats, probes=""):
     if len(rows) != len(currents_na):
         raise RuntimeError(f"{log}: {len(rows)} conversions read, {len(currents_na)} expected")
     return {current: output for current, output in rows}
-
-
-def run_apart(folder, runs, cel, repeats):
-    """Each (name, code, current) in its own folder and ngspice, side by side.
-
-    Every run starts from power-down, so no run depends on another and the
-    longest procedure takes the time of one current. Returns {name: volts}.
-    """
-    names = [name for name, _, _ in runs]
-    if len(set(names)) != len(names):
-        raise ValueError("run names must differ")
-
-    def one(run):
-        name, code, current = run
-        place = Path(folder) / name
-        place.mkdir(parents=True, exist_ok=True)
-        return name, run_one(place, name, cel, code, current, repeats)
-
-    with ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
-        return dict(pool.map(one, runs))
-
-
-def run_one(folder, name, cel, code, current, repeats):
-    return run(folder, name, cel, code, [current], repeats)[current]

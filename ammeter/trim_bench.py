@@ -4,14 +4,28 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack
+from pathlib import Path
 
-from . import conversions, trim
+from . import trim
+from .session import Session
 
 KNOWN_NA = 20.0
 
-# Cycles per current, the last one read. With 1 nF the double layer takes
-# several cycles to reach its periodic state after a step of current.
-REPEATS = {"20p": 2, "1n": 4}
+# Cycles after a new current, the last one read. With 1 nF the double layer
+# takes several cycles to reach its periodic state after a step of current.
+SETTLE = {"20p": 2, "1n": 4}
+
+# Cycles after a new code at full scale. C_F sets how far we falls in the
+# window, so with 1 nF the first conversion after a change from code 32 to
+# 12 read 0.18% from its settled value and the second 0.04% (ss_cold).
+AFTER_CODE = {"20p": 1, "1n": 2}
+
+# Zero current moves no charge through the double layer. The wake-up cycle
+# is not read.
+ZERO_SETTLE = 2
+ZERO_AFTER  = 1
 
 # The nominal code, and one on each side near the codes that the cap corners
 # need (14 and 56), so the step as built is taken close to the answer.
@@ -19,47 +33,62 @@ NOMINAL_CODE = 32
 SIDE_CODES   = (12, 52)
 
 
+def side_by_side(jobs):
+    """Runs each (callable, args) at once and returns their results in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job, *args) for job, *args in jobs]
+        return [future.result() for future in futures]
+
+
+def convert(session, cycles, code=None):
+    """Reading after `cycles` more conversions, at a new code if one is given."""
+    if code is not None and code != session.code:
+        session.set_code(code)
+    session.advance(cycles)
+    return session.read()
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     cel = os.environ.get("SIGNOFF_CEL", "20p")
-    if cel not in REPEATS:
+    if cel not in SETTLE:
         print(f"trim: unknown electrode {cel!r}", file=sys.stderr)
         return 1
-    repeats = REPEATS[cel]
+    settle, after = SETTLE[cel], AFTER_CODE[cel]
 
     try:
-        # search: zero and the known current at three codes, side by side
-        codes = (NOMINAL_CODE, *SIDE_CODES)
-        runs = [(f"search{code}_{tag}", code, current)
-                for code in codes for tag, current in (("zero", 0.0), ("known", KNOWN_NA))]
-        search = conversions.run_apart(folder, runs, cel, repeats)
-        zero = {code: search[f"search{code}_zero"] for code in codes}
-        gains = {code: trim.gain_mohm(search[f"search{code}_known"], zero[code], KNOWN_NA)
-                 for code in codes}
+        with ExitStack() as stack:
+            zero, known, minus = (
+                stack.enter_context(Session(folder / name, name, cel, NOMINAL_CODE, current))
+                for name, current in (("zero", 0.0), ("known", KNOWN_NA), ("minus", -KNOWN_NA))
+            )
 
-        gain = gains[NOMINAL_CODE]
-        first, _ = trim.pick_code(gain, NOMINAL_CODE)
-        untrimmed = trim.gain_error_pct([(KNOWN_NA, search[f"search{NOMINAL_CODE}_known"])],
-                                        zero[NOMINAL_CODE])
+            # nominal code; the minus run only settles
+            zero_32, known_32, _ = side_by_side([
+                (convert, zero, ZERO_SETTLE), (convert, known, settle), (minus.advance, settle),
+            ])
+            gain = trim.gain_mohm(known_32, zero_32, KNOWN_NA)
+            first, _ = trim.pick_code(gain, NOMINAL_CODE)
+            untrimmed = trim.gain_error_pct([(KNOWN_NA, known_32)], zero_32)
 
-        # the drawn law says which side; that side's code gives the step as built
-        side = SIDE_CODES[0] if first < NOMINAL_CODE else SIDE_CODES[1]
-        code, ideal = trim.refine_code((NOMINAL_CODE, gain), (side, gains[side]))
+            # the drawn law says which side; that side's code gives the step as built
+            side = SIDE_CODES[0] if first < NOMINAL_CODE else SIDE_CODES[1]
+            zero_side, known_side = side_by_side([
+                (convert, zero, ZERO_AFTER, side), (convert, known, after, side),
+            ])
+            code, ideal = trim.refine_code((NOMINAL_CODE, gain),
+                                           (side, trim.gain_mohm(known_side, zero_side, KNOWN_NA)))
 
-        # check at the chosen code across full scale; a search run at the
-        # same code and current is the same deck, so it is not run again
-        known = {(code, current): search[name] for name, code, current in runs}
-        wanted = [(f"check_{tag}", code, current)
-                  for tag, current in (("zero", 0.0), ("plus", KNOWN_NA), ("minus", -KNOWN_NA))]
-        check = conversions.run_apart(
-            folder, [run for run in wanted if (run[1], run[2]) not in known], cel, repeats
-        )
-        check.update({name: known[(code, current)] for name, code, current in wanted
-                      if (code, current) in known})
-        trimmed = trim.gain_error_pct(
-            [(KNOWN_NA, check["check_plus"]), (-KNOWN_NA, check["check_minus"])], check["check_zero"]
-        )
-    except (RuntimeError, ValueError, KeyError) as error:
+            # check at the chosen code across full scale
+            readings = {zero: zero_side, known: known_side}
+            runs = [run for run in (zero, known) if run.code != code] + [minus]
+            values = side_by_side([(convert, run, ZERO_AFTER if run is zero else after, code)
+                                   for run in runs])
+            readings.update(zip(runs, values))
+            trimmed = trim.gain_error_pct(
+                [(KNOWN_NA, readings[known]), (-KNOWN_NA, readings[minus])], readings[zero]
+            )
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
@@ -68,7 +97,7 @@ def main():
     print(f"trim_code_first = {first}")
     print(f"trim_code = {code}")
     print(f"trim_code_ideal = {ideal:.3f}")
-    print(f"trim_zero_mv = {check['check_zero'] * 1e3:.4f}")
+    print(f"trim_zero_mv = {readings[zero] * 1e3:.4f}")
     print(f"gain_error_signed_pct = {trimmed:.5f}")
     print(f"gain_error_pct = {abs(trimmed):.5f}")
     return 0

@@ -54,15 +54,15 @@ xs0    vdd 0 out a0 low tgate_ci
 * Equal steps into both fold nodes cancel at the output, so the main loop
 * stays still and each booster answers its own step alone. 0.2 uA is about
 * a tenth of the cascode current.
-istepa 0 xint.xota.fa pulse(0 0.2u 1u 1n 1n 10u 20u)
-istepb 0 xint.xota.fb pulse(0 0.2u 1u 1n 1n 10u 20u)
+istepa 0 xint.xota_fa pulse(0 0.2u 1u 1n 1n 10u 20u)
+istepb 0 xint.xota_fb pulse(0 0.2u 1u 1n 1n 10u 20u)
 
 .control
-save v(xint.xota.ga) v(xint.xota.gb) v(xint.xota.fa) v(xint.xota.fb) v(out)
+save v(xint.xota_ga) v(xint.xota_gb) v(xint.xota_fa) v(xint.xota_fb) v(out)
 tran 2n 6u
 
 foreach side a b
-  let gate = v(xint.xota.g$side)
+  let gate = v(xint.xota_g$side)
   meas tran start_$side find gate at=0.99u
   meas tran final_$side find gate at=6u
   let swing_$side = final_$side - start_$side

@@ -193,6 +193,10 @@ set spines {
     we      120  nb      124  azs     125  azsn    126  az      132
 }
 
+# OTA nodes that the boost-loop bench drives and reads, named as in the
+# flattened schematic
+set probes {fa xota_fa fb xota_fb ga xota_ga gb xota_gb}
+
 set pitch_x 6.8
 set pitch_y 5.4
 set track   0.8
@@ -482,11 +486,11 @@ proc unit_centre {column row} {
 }
 
 # generator unit centred on a grid place
-proc mim_unit {name column row} {
+proc mim_unit {name column row args} {
     global unit_w
     lassign [unit_centre $column $row] cx cy
     place $name sky130_fd_pr__cap_mim_m3_1 [expr {$cx - $unit_w / 2.0 - 0.93}] \
-        [expr {$cy - $unit_w / 2.0 - 0.2}] w $unit_w l $unit_w
+        [expr {$cy - $unit_w / 2.0 - 0.2}] w $unit_w l $unit_w {*}$args
     return [list $cx $cy]
 }
 
@@ -537,8 +541,20 @@ set cfy [expr {($ya + $yb) / 2.0}]
 set half [expr {$cf0_w / 2.0}]
 rect metal3 [expr {$cfx - $half - 0.2}] [expr {$cfy - $half - 0.2}] [expr {$cfx + $half + 0.2}] [expr {$cfy + $half + 0.2}]
 rect mimcap [expr {$cfx - $half}] [expr {$cfy - $half}] [expr {$cfx + $half}] [expr {$cfy + $half}]
-rect mimcapcontact [expr {$cfx - $half + 0.2}] [expr {$cfy - $half + 0.2}] [expr {$cfx + $half - 0.2}] [expr {$cfy + $half - 0.2}]
-rect metal4 [expr {$cfx - $half + 0.195}] [expr {$cfy - $half + 0.195}] [expr {$cfx + $half - 0.195}] [expr {$cfy + $half - 0.195}]
+
+# The top plate is contacted on five small pads in one column under the we
+# bar. Magic counts metal4 and metal5 over the plate as coupling to the
+# bottom plate on top of the MIM device, which a full cover adds to C_F as
+# 170 fF. A via4 painted over the contact would replace it, hence the
+# offset.
+set we_bar [expr {$cfx + $half - 3.0}]
+foreach j {-2 -1 0 1 2} {
+    set sy [expr {$cfy + $j * 8.0}]
+    rect metal4 [expr {$we_bar - 0.65}] [expr {$sy - 0.65}] [expr {$we_bar + 2.2}] [expr {$sy + 0.65}]
+    rect mimcapcontact [expr {$we_bar + 0.9}] [expr {$sy - 0.6}] [expr {$we_bar + 2.1}] [expr {$sy + 0.6}]
+    via4 $we_bar $sy
+}
+rect metal5 [expr {$we_bar - 0.8}] [expr {$cfy - 16.8}] [expr {$we_bar + 0.8}] [expr {$cfy + 16.8}]
 
 # C_F0 bottom plate: a metal3 tab below the plate, up to metal5
 set out_exit [expr {$cfx - $half + 3.0}]
@@ -547,15 +563,9 @@ rect metal3 [expr {$out_exit - 1.0}] [expr {$tab_y - 1.0}] [expr {$out_exit + 1.
 via3 $out_exit $tab_y
 exit_down $out_exit $tab_y
 
-# C_F0 top plate under a metal5 plate
-rect metal5 [expr {$cfx - $half + 1.0}] [expr {$cfy - $half + 1.0}] [expr {$cfx + $half - 1.0}] [expr {$cfy + $half - 1.0}]
-for {set i -2} {$i <= 2} {incr i} {
-    for {set j -2} {$j <= 2} {incr j} {
-        via4 [expr {$cfx + $i * 8.0}] [expr {$cfy + $j * 8.0}]
-    }
-}
-set we_exit [expr {$cfx - $half + 10.0}]
-rect metal5 [expr {$we_exit - 0.8}] $exit_drop [expr {$we_exit + 0.8}] [expr {$cfy - $half + 2.0}]
+# C_F0 top plate leaves on metal5 below the bar
+set we_exit $we_bar
+rect metal5 [expr {$we_exit - 0.8}] $exit_drop [expr {$we_exit + 0.8}] [expr {$cfy - 16.0}]
 via4 $we_exit $exit_drop
 
 # trim units and inner dummies
@@ -565,7 +575,7 @@ set unit_count 0
 foreach {bit units} $trim_columns {
     for {set row 1} {$row < $ring_top} {incr row} {
         if {$row <= $units} {
-            lassign [mim_unit C${bit}_[incr unit_count] $column $row] cx cy
+            lassign [mim_unit C${bit}_[incr unit_count] $column $row ccov +50] cx cy
             via4 [expr {$cx - 0.73}] $cy
         } else {
             lassign [mim_unit fill_[incr dummy] $column $row] cx cy
@@ -712,6 +722,10 @@ foreach net $spine_nets {
         box [ongrid [expr {$sx - 0.2}]] [ongrid [expr {[lindex $ys end] - 0.2}]] \
             [ongrid [expr {$sx + 0.2}]] [ongrid [expr {[lindex $ys end] + 0.2}]]
         label $net c metal4
+    } elseif {[dict exists $probes $net]} {
+        box [ongrid [expr {$sx - 0.2}]] [ongrid [expr {[lindex $ys end] - 0.2}]] \
+            [ongrid [expr {$sx + 0.2}]] [ongrid [expr {[lindex $ys end] + 0.2}]]
+        label [dict get $probes $net] c metal4
     }
 }
 

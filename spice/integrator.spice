@@ -7,12 +7,6 @@
 xcore   vdd vss we we vref vaz out az az nbias pbias rst azi azs t0 t1 t2 t3
 +       t4 t5 integrator_core
 
-* The core is drawn, so its wire loads come from extraction. The readout's
-* runs on the schematic keep these estimates of the core's main nets.
-cw_we    we    vss  12f
-cw_out   out   vss  15f
-cw_az    az    vss  4f
-cw_vref  vref  vss  8f
 .ends integrator
 
 * The loop benches open the main input (inn) or the auxiliary input (aza)

@@ -13,7 +13,7 @@ az_loop: autozero loop phase margin through the auxiliary pair
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 vcm    vcm_s  0      {vdd/2}
@@ -35,7 +35,7 @@ cpad   we     0      2p
 * Code 0 puts the least capacitance on out, so the loop crosses over highest.
 vlow   low    0      0
 vhigh  high   0      {vdd}
-xint   vdd 0 we we vref vaz out az aza nbias pbias low high high low low low
+xint   vdd 0 we we vref out az aza nbias pbias low high high low low low
 +      low low low integrator_core
 
 * Voltage injection into the auxiliary gate, which draws no current.

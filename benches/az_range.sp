@@ -20,7 +20,7 @@ az_range: correction window of the autozero loop, code 32
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 
@@ -42,7 +42,7 @@ vazi   azi    0      {vdd}
 vazs   azs    0      {vdd}
 vlow   low    0      0
 vhigh  high   0      {vdd}
-xint   vdd 0 we inn vref vaz out az aza nbias pbias rst azi azs low low low
+xint   vdd 0 we inn vref out az aza nbias pbias rst azi azs low low low
 +      low low high integrator_core
 vos    we     inn    dc 0
 

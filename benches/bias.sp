@@ -11,7 +11,7 @@ vdd1  vdd1  0  {vdd}
 vld1  vld1  0  {vdd}
 vpd1  pds1  0  pwl(0 {vdd} 10u {vdd} 10.005u 0)
 rpd1  pds1  pd1  1k
-xb1   vdd1  0  pd1  nbias1  pbias1  vaz1  vbp1  bias
+xb1   vdd1  0  pd1  nbias1  pbias1  vbp1  bias
 
 * unit copies, drains near their diodes' own levels
 xun1  dn1  nbias1  0  0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -32,8 +32,7 @@ xlp1d  dl1  pbias1  vld1  vld1  sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=
 xlp1e  dl1  pbias1  vld1  vld1  sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 vdl1  dl1  0  0.9
 
-* auxiliary-pair gate on vaz, hold plates on vbp
-xla1  vld1  vaz1  vld1  vld1  sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* hold plates on vbp
 xch1a  vbp1  vh1  sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 xch1b  vbp1  vr1  sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 vh1  vh1  0  pwl(0 0.8 30u 0.8 130u 1.2)
@@ -47,7 +46,7 @@ vdd2  vdd2  0  pwl(0 0 100u {vdd})
 vld2  vld2  0  pwl(0 0 100u {vdd})
 vpd2  pds2  0  0
 rpd2  pds2  pd2  1k
-xb2   vdd2  0  pd2  nbias2  pbias2  vaz2  vbp2  bias
+xb2   vdd2  0  pd2  nbias2  pbias2  vbp2  bias
 
 xun2  dn2  nbias2  0  0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xup2  dp2  pbias2  vld2  vld2  sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
@@ -66,7 +65,6 @@ xlp2d  dl2  pbias2  vld2  vld2  sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=
 xlp2e  dl2  pbias2  vld2  vld2  sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 vdl2  dl2  0  0.9
 
-xla2  vld2  vaz2  vld2  vld2  sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xch2a  vbp2  vr2  sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 xch2b  vbp2  vr2  sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 vr2  vr2  0  0.8
@@ -74,7 +72,7 @@ vr2  vr2  0  0.8
 * Gear integration: trapezoidal rule rings in the ammeters' currents.
 .option method=gear
 
-.save i(vmn1) i(vmp1) i(vmn2) i(vmp2) i(vdd1) v(vaz1) v(vbp1)
+.save i(vmn1) i(vmp1) i(vmn2) i(vmp2) i(vdd1) v(vbp1)
 
 .control
 tran 10n 130u 0 20n
@@ -114,7 +112,6 @@ end
 let ibn  = fin_n*1e6
 let ibp  = fin_p*1e6
 let idd  = -i(vdd1)[n-1]*1e6
-let vazf = v(vaz1)[n-1]
 let vbpf = v(vbp1)[n-1]
 let pdwin = (time gt 5e-6) & (time lt 9.9e-6)
 let ipd   = vecmax(-i(vdd1)*pdwin)*1e6
@@ -127,7 +124,6 @@ echo "ibias_n_ua = $&ibn"
 echo "ibias_p_ua = $&ibp"
 echo "idd_bias_ua = $&idd"
 echo "ipd_bias_ua = $&ipd"
-echo "vaz = $&vazf"
 echo "vbp = $&vbpf"
 echo "vbp_settle_us = $&vsettle"
 echo "vbp_drift_uv = $&vdrift"

@@ -13,7 +13,7 @@ boost_loop: step response of the OTA's two gain-boost loops, integrate phase
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 
@@ -32,10 +32,10 @@ cpad   we     0      2p
 
 vlow   low    0      0
 vhigh  high   0      {vdd}
-xint   vdd 0 we we vref vaz out az az nbias pbias low low low low low low low
+xint   vdd 0 we we vref out az az nbias pbias low low low low low low low
 +      low high integrator_core
 rdc    we     out    1g
-rhold  az     vaz    1g
+rhold  az     vref   1g
 
 * ----------------------------------------------------------------------------
 * Next stage: C_H1 through s1, buffer-side plate on vbp

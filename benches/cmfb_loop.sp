@@ -19,8 +19,7 @@ vcm    vcm_s  0      {vdd/2}
 rcm    vcm_s  vcm    100
 vpd    pd_s   0      0
 rpd    pd_s   pd     1k
-xbias  vdd 0 pd nbias pbias vaz vbp bias
-caz    vaz    0      50f
+xbias  vdd 0 pd nbias pbias vbp bias
 
 * ----------------------------------------------------------------------------
 * Hold configuration of shbuf

@@ -11,7 +11,7 @@ loop: integrator phase margin in the integrate phase, trim code 32
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 
@@ -30,7 +30,7 @@ cpad   we     0      2p
 
 vlow   low    0      0
 vhigh  high   0      {vdd}
-xint   vdd 0 we inn vref vaz out az az nbias pbias low low low low low low low
+xint   vdd 0 we inn vref out az az nbias pbias low low low low low low low
 +      low high integrator_core
 
 * Voltage injection into the OTA gate, which draws no current, so the loop
@@ -41,9 +41,9 @@ vinj   inn    we     dc 0 ac 1
 * reset operating point and adds a pole near 30 Hz, far below crossover.
 rdc    we     out    1g
 
-* C_OFF is isolated as well. 1 GOhm to vaz holds it where a settled
+* C_OFF is isolated as well. 1 GOhm to vref holds it where a settled
 * autozero leaves it at zero offset.
-rhold  az     vaz    1g
+rhold  az     vref   1g
 
 * ----------------------------------------------------------------------------
 * Next stage: C_H1 through s1, buffer-side plate on vbp

@@ -20,7 +20,7 @@ noise: input-referred noise per sample, .noise of both phases plus sampled kT/C
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 vcm    vcm_s  0      {vdd/2}
@@ -51,7 +51,7 @@ vt2    t2     0      0
 vt3    t3     0      0
 vt4    t4     0      0
 vt5    t5     0      {vdd}
-xint   vdd 0 we inn vref vaz out az aza nbias pbias rst azi azs t0 t1 t2 t3
+xint   vdd 0 we inn vref out az aza nbias pbias rst azi azs t0 t1 t2 t3
 +      t4 t5 integrator_core
 vinj   inn    we     dc 0 ac 0
 

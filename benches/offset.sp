@@ -13,7 +13,7 @@ offset: input offset before and after one autozero, from the reset state
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      0.8
 rref   vref_s vref   100
 
@@ -56,7 +56,7 @@ vt3    t3     0      {vdd*bit3}
 vt4    t4     0      {vdd*bit4}
 vt5    t5     0      {vdd*bit5}
 
-xint   vdd 0 we vref vaz out nbias pbias rst azi azs t0 t1 t2 t3 t4 t5
+xint   vdd 0 we vref out nbias pbias rst azi azs t0 t1 t2 t3 t4 t5
 +      integrator
 
 vlow   low    0      0

@@ -11,7 +11,7 @@ ota_gain: open-loop gain of the integrator OTA over its output range
 
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd nbias pbias vaz vbp bias
+xbias  vdd 0 pd nbias pbias vbp bias
 vref   vref_s 0      dc 0.8 ac 1
 rref   vref_s vref   100
 
@@ -28,7 +28,7 @@ vmid   mid    0      0.8
 rfilt  out    outf   1e12
 cfilt  outf   0      1
 einn   inn    0      vol = 'v(mid) + v(outf) - v(level)'
-xota   vdd 0 vref inn vref vaz out nbias pbias ota
+xota   vdd 0 vref inn vref out nbias pbias ota
 xch1   out 0 sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1
 
 .control

@@ -10,7 +10,7 @@ T {MN1 and MP4 are the consumers' own unit devices, so nbias and pbias copy 1 uA
 T {start-up} -200 280 0 0 0.25 0.25 {}
 T {x is precharged to vdd in power-down and follows vdd through CS1 on a supply ramp. MS1 pulls pbias down until nbias turns MS3 on and empties x, after which the branch carries no current} -200 300 0 0 0.25 0.25 {}
 T {power-down, every bias gate to its rail} 800 -220 0 0 0.25 0.25 {}
-T {vaz from two unit NMOS diodes at 1 uA (about 0.6 V). The wide low-Vt MT lifts node r to about 1.05 V} 800 260 0 0 0.25 0.25 {}
+T {Two unit NMOS diodes at 1 uA hold node dn near 0.6 V. The wide low-Vt MT lifts node r to about 1.05 V} 800 260 0 0 0.25 0.25 {}
 T {vbp follower} 1200 260 0 0 0.25 0.25 {}
 T {MR1 runs at twice the current density of MF1 to MF4, so vbp sits about 25 mV below node r. All are long for low flicker, and each sits in its own well. The follower sinks strongly but sources only the 2 uA of RO} 1200 280 0 0 0.25 0.25 {}
 T {8 pF decoupling keeps a 1.6 pC hold-plate kick near 0.13 V} 1800 260 0 0 0.25 0.25 {}
@@ -20,7 +20,6 @@ C {iopin.sym} -380 -310 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -280 0 0 {name=p3 lab=pd}
 C {opin.sym} -380 -250 0 0 {name=p4 lab=nbias}
 C {opin.sym} -380 -220 0 0 {name=p5 lab=pbias}
-C {opin.sym} -380 -190 0 0 {name=p6 lab=vaz}
 C {opin.sym} -380 -160 0 0 {name=p7 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP3 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
@@ -117,16 +116,16 @@ C {lab_pin.sym} 1020 400 0 1 {name=l73 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 540 0 0 {name=MT W=40.0 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 510 0 1 {name=l74 lab=r}
 C {lab_pin.sym} 780 540 0 0 {name=l75 lab=r}
-C {lab_pin.sym} 820 570 0 1 {name=l76 lab=vaz}
+C {lab_pin.sym} 820 570 0 1 {name=l76 lab=dn}
 C {lab_pin.sym} 820 540 0 1 {name=l77 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 680 0 0 {name=MA1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 650 0 1 {name=l78 lab=vaz}
-C {lab_pin.sym} 780 680 0 0 {name=l79 lab=vaz}
+C {lab_pin.sym} 820 650 0 1 {name=l78 lab=dn}
+C {lab_pin.sym} 780 680 0 0 {name=l79 lab=dn}
 C {lab_pin.sym} 820 710 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 820 680 0 1 {name=l81 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 680 0 0 {name=MA2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 650 0 1 {name=l82 lab=vaz}
-C {lab_pin.sym} 980 680 0 0 {name=l83 lab=vaz}
+C {lab_pin.sym} 1020 650 0 1 {name=l82 lab=dn}
+C {lab_pin.sym} 980 680 0 0 {name=l83 lab=dn}
 C {lab_pin.sym} 1020 710 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1020 680 0 1 {name=l85 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MR1 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -179,8 +178,8 @@ C {parax_cap.sym} 300 780 0 0 {name=C6 gnd=0 value=1f m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l131 lab=r}
 C {parax_cap.sym} 400 780 0 0 {name=C7 gnd=0 value=1f m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l132 lab=vg}
-C {parax_cap.sym} 500 780 0 0 {name=C8 gnd=0 value=3f m=1}
-C {lab_pin.sym} 500 770 0 0 {name=l133 lab=vaz}
+C {parax_cap.sym} 500 780 0 0 {name=C8 gnd=0 value=1f m=1}
+C {lab_pin.sym} 500 770 0 0 {name=l133 lab=dn}
 C {parax_cap.sym} 600 780 0 0 {name=C9 gnd=0 value=5f m=1}
 C {lab_pin.sym} 600 770 0 0 {name=l134 lab=vbp}
 T {vg low-pass} 2100 260 0 0 0.25 0.25 {}

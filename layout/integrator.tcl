@@ -43,11 +43,11 @@ set transistors {
     M10   nfet_01v8      4      4     17  fb      nsink   nb      vss
     MB4   nfet_01v8      2      1     1   vcp     nbias   vss     vss
     MB6   nfet_01v8      4      4     4   nsink   nsink   nsr     vss
-    MQ11  nfet_01v8_lvt  4      1     1   ga      lsa     ta      vss
-    MQ12  nfet_01v8_lvt  4      1     1   ka      lsr     ta      vss
+    MQ11  nfet_01v8_lvt  8      4     2   ga      lsa     ta      vss
+    MQ12  nfet_01v8_lvt  8      4     2   ka      lsr     ta      vss
     MQ13  nfet_01v8      2      1     1   ta      nbias   vss     vss
-    MQ21  nfet_01v8_lvt  4      1     1   gb      lsb     tb      vss
-    MQ22  nfet_01v8_lvt  4      1     1   kb      lsr     tb      vss
+    MQ21  nfet_01v8_lvt  8      4     2   gb      lsb     tb      vss
+    MQ22  nfet_01v8_lvt  8      4     2   kb      lsr     tb      vss
     MQ23  nfet_01v8      2      1     1   tb      nbias   vss     vss
     MSP0  pfet_01v8      2      0.15  1   out     t0b     b0      vdd
     MSP1  pfet_01v8      2      0.15  1   out     t1b     b1      vdd
@@ -125,14 +125,13 @@ set transistors {
 # Resistors: name width length segments end_a end_b
 # ----------------------------------------------------------------------------
 # Drawn by hand in series segments. A segment extracts 0.16 um longer than
-# its body, except at 0.5 um width, where the body read back from GDS comes
-# out 0.175 um short, so it is drawn that much longer.
+# its body.
 
 set resistors {
     RS1   1      9.4    1   na      vss
     RS2   1      9.4    1   nb      vss
     RB6   1      39.95  2   nsr     vss
-    RR    0.5    280    12  vfr     vss
+    RR    0.5    228    12  vfr     vss
     RA    0.35   620    22  sa1     sa2
 }
 
@@ -142,8 +141,8 @@ set resistors {
 
 set rows [list \
     [list resistor r {RS1 RS2 RB6 RR RA}] \
-    [list fold_n n [concat MB4 MQ13 MQ11 MQ12 MB6 MB6 M7 M8 M8 M7 \
-        [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ23]] \
+    [list fold_n n [concat MB4 MQ13 MQ11 MQ12 MQ12 MQ11 MB6 MB6 M7 M8 M8 M7 \
+        [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ21 MQ22 MQ23]] \
     [list load_p p {MB3 MB5 MB5 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1
         MP11 MP12 ML2 MF2 MP21 MP22}] \
     [list tail_p p [concat [lrepeat 12 MT] MA0 MA0 DX MX1 MX2 MX2 MX1 DX MA1 MA1 \
@@ -169,7 +168,7 @@ set cf0_w         44.79
 set coff_w        15.66
 set cg_w          15
 set trim_columns  {5 8  5 8  5 8  5 8  4 8  4 8  3 8  2 4  1 2  0 1}
-set ports {vdd vss we inn vref vaz out az aza nbias pbias rst azi azs
+set ports {vdd vss we inn vref out az aza nbias pbias rst azi azs
            t0 t1 t2 t3 t4 t5}
 
 # ----------------------------------------------------------------------------
@@ -187,7 +186,7 @@ set spines {
     vcp      47  b4       50  out      52  t5       53  t5b      54  rstb     57
     vdd      59  vss      60  vref     61  sa1      62  vfr      63  pbias    64
     b5       65  azsb     69  sa2      70  aza      71  lsr      72  cs       76
-    vaz      77  rstd     78  inn      79  lsa      83  ka       84  fb       86
+    rstd     78  inn      79  lsa      83  ka       84  fb       86
     azin     90  fa       91  azsd     92  azid     99  lsb     103  rstn    106
     rst     110  nsink   111  kb      112  gb      113  azi     115  na      117
     we      120  nb      124  azs     125  azsn    126  az      132
@@ -283,8 +282,7 @@ proc half_height {name} {
 proc resistor_pitch {w} { return [expr {$w + 1.6}] }
 
 proc resistor_body {w l segments} {
-    set extra [expr {$w == 0.5 ? -0.175 : 0.16}]
-    return [ongrid [expr {$l / $segments - $extra}]]
+    return [ongrid [expr {$l / $segments - 0.16}]]
 }
 
 
@@ -699,12 +697,7 @@ foreach channel [array names channel_nets] {
     }
 }
 
-# The OTA no longer uses vaz, so its port is a labelled piece of spine in
-# the lowest channel.
 foreach net $spine_nets {
-    if {![info exists spine_y($net)]} {
-        set spine_y($net) [expr {$channel_y(resistor.below) + 1.0}]
-    }
     set ys [lsort -real $spine_y($net)]
     set sx $spine_at($net)
     rect metal4 [expr {$sx - 0.2}] [expr {[lindex $ys 0] - 0.4}] [expr {$sx + 0.2}] [expr {[lindex $ys end] + 0.4}]

@@ -2,10 +2,10 @@
 * integrator.spice   autozeroed integrating TIA with trimmed feedback
 * ============================================================================
 
-.subckt integrator vdd vss we vref vaz out nbias pbias rst azi azs t0 t1 t2
-+ t3 t4 t5
-xcore   vdd vss we we vref vaz out az az nbias pbias rst azi azs t0 t1 t2 t3
-+       t4 t5 integrator_core
+.subckt integrator vdd vss we vref out nbias pbias rst azi azs t0 t1 t2 t3
++ t4 t5
+xcore   vdd vss we we vref out az az nbias pbias rst azi azs t0 t1 t2 t3 t4
++       t5 integrator_core
 
 * The core is drawn, so its wire loads come from extraction. The readout's
 * runs on the schematic keep these estimates of the core's main nets.
@@ -17,8 +17,8 @@ cw_vref  vref  vss  8f
 
 * The loop benches open the main input (inn) or the auxiliary input (aza)
 * of this core, so both loops are measured on the same netlist.
-.subckt integrator_core vdd vss we inn vref vaz out az aza nbias pbias rst
-+ azi azs t0 t1 t2 t3 t4 t5
+.subckt integrator_core vdd vss we inn vref out az aza nbias pbias rst azi
++ azs t0 t1 t2 t3 t4 t5
 
 * ----------------------------------------------------------------------------
 * Control drivers
@@ -36,7 +36,7 @@ xdazs2  vdd vss azsn   azsd   inv
 * Amplifier and feedback
 * ----------------------------------------------------------------------------
 
-xota    vdd vss vref inn aza vaz out nbias pbias ota
+xota    vdd vss vref inn aza out nbias pbias ota
 
 * C_F0, 4.04 pF, top plate on the summing node
 xcf0    we out sky130_fd_pr__cap_mim_m3_1 W=44.79 L=44.79 MF=1

@@ -6,10 +6,10 @@
 + hold t0 t1 t2 t3 t4 t5
 
 * bias and references
-xbias vdd vss pd nbias pbias vaz vbp bias
+xbias vdd vss pd nbias pbias vbp bias
 
 * integrator
-xint vdd vss we vref vaz out nbias pbias rst azi azs t0 t1 t2 t3 t4 t5
+xint vdd vss we vref out nbias pbias rst azi azs t0 t1 t2 t3 t4 t5
 + integrator
 
 * hold buffer

@@ -158,11 +158,11 @@ C {lab_pin.sym} 1580 0 0 0 {name=l90 lab=pbias}
 C {lab_pin.sym} 1620 30 0 1 {name=l91 lab=vfr}
 C {lab_pin.sym} 1620 0 0 1 {name=l92 lab=vdd}
 T {one pbias unit} 1660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 120 0 0 {name=RR W=0.5 L=228 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 120 0 0 {name=RR W=0.5 L=280 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 90 0 0 {name=l93 lab=vfr}
 C {lab_pin.sym} 1600 150 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1580 120 0 0 {name=l95 lab=vss}
-T {1 uA sets vfr near 0.15 V, just above the sinks' saturation} 1640 110 0 0 0.2 0.2 {}
+T {1 uA sets vfr near 0.2 V} 1640 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=MR2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {one pbias unit} 1660 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 210 0 1 {name=l96 lab=vdd}
@@ -187,13 +187,13 @@ C {lab_pin.sym} 1880 120 0 0 {name=l109 lab=fa}
 C {lab_pin.sym} 1920 150 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1920 120 0 1 {name=l111 lab=lsa}
 T {level shift up from the fold node} 1960 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 240 0 0 {name=MQ11 W=16 L=4 nf=2 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 240 0 0 {name=MQ11 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 210 0 1 {name=l112 lab=ga}
 C {lab_pin.sym} 1880 240 0 0 {name=l113 lab=lsa}
 C {lab_pin.sym} 1920 270 0 1 {name=l114 lab=ta}
 C {lab_pin.sym} 1920 240 0 1 {name=l115 lab=vss}
 T {low Vt keeps the tail in saturation, L = 4 for booster gain} 1960 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 240 0 0 {name=MQ12 W=16 L=4 nf=2 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 240 0 0 {name=MQ12 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches MQ11} 2260 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 210 0 1 {name=l116 lab=ka}
 C {lab_pin.sym} 2180 240 0 0 {name=l117 lab=lsr}
@@ -233,13 +233,13 @@ C {lab_pin.sym} 2520 90 0 1 {name=l138 lab=lsb}
 C {lab_pin.sym} 2480 120 0 0 {name=l139 lab=fb}
 C {lab_pin.sym} 2520 150 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 2520 120 0 1 {name=l141 lab=lsb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 240 0 0 {name=MQ21 W=16 L=4 nf=2 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 240 0 0 {name=MQ21 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches MQ11} 2560 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 210 0 1 {name=l142 lab=gb}
 C {lab_pin.sym} 2480 240 0 0 {name=l143 lab=lsb}
 C {lab_pin.sym} 2520 270 0 1 {name=l144 lab=tb}
 C {lab_pin.sym} 2520 240 0 1 {name=l145 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 240 0 0 {name=MQ22 W=16 L=4 nf=2 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 240 0 0 {name=MQ22 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches MQ11} 2860 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 210 0 1 {name=l146 lab=kb}
 C {lab_pin.sym} 2780 240 0 0 {name=l147 lab=lsr}

@@ -43,11 +43,11 @@ set transistors {
     M10   nfet_01v8      4      4     17  fb      nsink   nb      vss
     MB4   nfet_01v8      2      1     1   vcp     nbias   vss     vss
     MB6   nfet_01v8      4      4     4   nsink   nsink   nsr     vss
-    MQ11  nfet_01v8_lvt  8      4     2   ga      lsa     ta      vss
-    MQ12  nfet_01v8_lvt  8      4     2   ka      lsr     ta      vss
+    MQ11  nfet_01v8_lvt  8      4     1   ga      lsa     ta      vss
+    MQ12  nfet_01v8_lvt  8      4     1   ka      lsr     ta      vss
     MQ13  nfet_01v8      2      1     1   ta      nbias   vss     vss
-    MQ21  nfet_01v8_lvt  8      4     2   gb      lsb     tb      vss
-    MQ22  nfet_01v8_lvt  8      4     2   kb      lsr     tb      vss
+    MQ21  nfet_01v8_lvt  8      4     1   gb      lsb     tb      vss
+    MQ22  nfet_01v8_lvt  8      4     1   kb      lsr     tb      vss
     MQ23  nfet_01v8      2      1     1   tb      nbias   vss     vss
     MSP0  pfet_01v8      2      0.15  1   out     t0b     b0      vdd
     MSP1  pfet_01v8      2      0.15  1   out     t1b     b1      vdd
@@ -125,13 +125,14 @@ set transistors {
 # Resistors: name width length segments end_a end_b
 # ----------------------------------------------------------------------------
 # Drawn by hand in series segments. A segment extracts 0.16 um longer than
-# its body.
+# its body, except at 0.5 um width, where the body read back from GDS comes
+# out 0.175 um short, so it is drawn that much longer.
 
 set resistors {
     RS1   1      9.4    1   na      vss
     RS2   1      9.4    1   nb      vss
     RB6   1      39.95  2   nsr     vss
-    RR    0.5    228    12  vfr     vss
+    RR    0.5    280    12  vfr     vss
     RA    0.35   620    22  sa1     sa2
 }
 
@@ -141,8 +142,8 @@ set resistors {
 
 set rows [list \
     [list resistor r {RS1 RS2 RB6 RR RA}] \
-    [list fold_n n [concat MB4 MQ13 MQ11 MQ12 MQ12 MQ11 MB6 MB6 M7 M8 M8 M7 \
-        [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ21 MQ22 MQ23]] \
+    [list fold_n n [concat MB4 MQ13 MQ11 MQ12 MB6 MB6 M7 M8 M8 M7 \
+        [lrepeat 8 M9 M10 M10 M9] M9 M10 MB6 MB6 MQ22 MQ21 MQ23]] \
     [list load_p p {MB3 MB5 MB5 MB5 MB5 M3 M4 M4 M3 M5 M6 M6 M5 MR1 MR2 MFR ML1 MF1
         MP11 MP12 ML2 MF2 MP21 MP22}] \
     [list tail_p p [concat [lrepeat 12 MT] MA0 MA0 DX MX1 MX2 MX2 MX1 DX MA1 MA1 \
@@ -282,7 +283,8 @@ proc half_height {name} {
 proc resistor_pitch {w} { return [expr {$w + 1.6}] }
 
 proc resistor_body {w l segments} {
-    return [ongrid [expr {$l / $segments - 0.16}]]
+    set extra [expr {$w == 0.5 ? -0.175 : 0.16}]
+    return [ongrid [expr {$l / $segments - $extra}]]
 }
 
 

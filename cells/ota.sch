@@ -187,13 +187,13 @@ C {lab_pin.sym} 1880 120 0 0 {name=l109 lab=fa}
 C {lab_pin.sym} 1920 150 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1920 120 0 1 {name=l111 lab=lsa}
 T {level shift up from the fold node} 1960 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 240 0 0 {name=MQ11 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 240 0 0 {name=MQ11 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 210 0 1 {name=l112 lab=ga}
 C {lab_pin.sym} 1880 240 0 0 {name=l113 lab=lsa}
 C {lab_pin.sym} 1920 270 0 1 {name=l114 lab=ta}
 C {lab_pin.sym} 1920 240 0 1 {name=l115 lab=vss}
 T {low Vt keeps the tail in saturation, L = 4 for booster gain} 1960 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 240 0 0 {name=MQ12 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 240 0 0 {name=MQ12 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches MQ11} 2260 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 210 0 1 {name=l116 lab=ka}
 C {lab_pin.sym} 2180 240 0 0 {name=l117 lab=lsr}
@@ -233,13 +233,13 @@ C {lab_pin.sym} 2520 90 0 1 {name=l138 lab=lsb}
 C {lab_pin.sym} 2480 120 0 0 {name=l139 lab=fb}
 C {lab_pin.sym} 2520 150 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 2520 120 0 1 {name=l141 lab=lsb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 240 0 0 {name=MQ21 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 240 0 0 {name=MQ21 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches MQ11} 2560 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 210 0 1 {name=l142 lab=gb}
 C {lab_pin.sym} 2480 240 0 0 {name=l143 lab=lsb}
 C {lab_pin.sym} 2520 270 0 1 {name=l144 lab=tb}
 C {lab_pin.sym} 2520 240 0 1 {name=l145 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 240 0 0 {name=MQ22 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 240 0 0 {name=MQ22 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches MQ11} 2860 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 210 0 1 {name=l146 lab=kb}
 C {lab_pin.sym} 2780 240 0 0 {name=l147 lab=lsr}

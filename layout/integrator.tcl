@@ -43,11 +43,11 @@ set transistors {
     M10   nfet_01v8      4      4     17  fb      nsink   nb      vss
     MB4   nfet_01v8      2      1     1   vcp     nbias   vss     vss
     MB6   nfet_01v8      4      4     4   nsink   nsink   nsr     vss
-    MQ11  nfet_01v8_lvt  8      4     1   ga      lsa     ta      vss
-    MQ12  nfet_01v8_lvt  8      4     1   ka      lsr     ta      vss
+    MQ11  nfet_01v8_lvt  4      4     1   ga      lsa     ta      vss
+    MQ12  nfet_01v8_lvt  4      4     1   ka      lsr     ta      vss
     MQ13  nfet_01v8      2      1     1   ta      nbias   vss     vss
-    MQ21  nfet_01v8_lvt  8      4     1   gb      lsb     tb      vss
-    MQ22  nfet_01v8_lvt  8      4     1   kb      lsr     tb      vss
+    MQ21  nfet_01v8_lvt  4      4     1   gb      lsb     tb      vss
+    MQ22  nfet_01v8_lvt  4      4     1   kb      lsr     tb      vss
     MQ23  nfet_01v8      2      1     1   tb      nbias   vss     vss
     MSP0  pfet_01v8      2      0.15  1   out     t0b     b0      vdd
     MSP1  pfet_01v8      2      0.15  1   out     t1b     b1      vdd

@@ -737,3 +737,108 @@ of CPU in the same conditions.
 The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the
 time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
+
+9. OTA, third cut
+-----------------
+
+The notes below cover the removal of vaz and two further attempts at the
+open-loop gain row. Every figure is from one ``signoff sim`` run of the
+schematic at the corner named, unless a note says that it is extracted.
+The ota_gain figures are the least of the bench's seven output levels.
+
+9.1 Unused vaz output
+   The auxiliary pair has been referred to inp since note 3.4, so vaz was
+   dead at the bias cell, the OTA, integrator_core, integrator and readout,
+   and on the drawn core, where it was a labelled piece of spine. The port
+   is removed everywhere. The two NMOS diodes stay in the bias cell on the
+   internal node dn, because node r sits one V_GS of MT above them and
+   sets vbp. The loop and boost_loop benches held C_OFF through 1 GOhm to
+   vaz, about 0.2 V below where a settled autozero leaves az, which put a
+   correction of about 3 mV on the OTA. They now hold it at vref. The
+   drawn core stays drc clean and lvs matched.
+
+9.2 Booster gain (kept)
+   At 0.30 V and ff_hot the fold node sits at 0.22 V, so M8 has 76 mV
+   across it against a saturation voltage of 77 mV, and its gm / gds falls
+   from 160 at mid-range to 4.6. The NMOS side then sees about
+   A_b gm8 ro8 R_sink, with A_b = gm / (gds_MQ21 + gds_MP22) =
+   12.2 uS / 0.171 uS, about 71, set by the L = 1 booster pair. At L = 4
+   the pair's gds falls to about 0.07 uS. MQ11, MQ12, MQ21 and MQ22 are
+   now W = 4, L = 4, which gives the figures below. W = 8, L = 4 read
+   1.9 dB more at ff_hot, but the boost loops then overshot by 11.0% at tt
+   and 12.4% at ss, 1.62 V, 0 C with low resistors and capacitors, against
+   13%, because of the larger gate load on the level shifters. W = 32,
+   L = 8 gave no more than L = 4.
+
+9.3 Lower fold level with the booster gain (not kept)
+   With the higher booster gain, RR was shortened from 280 um to 228 um,
+   which puts the fold nodes at 0.18 V at ff_hot and 0.13 V at ss_cold and
+   gives M8 40 mV more at 0.30 V. With the pair at W = 16, L = 4 the row was
+   met at the three corners (97.6 dB, 90.1 dB and 91.6 dB at tt, ss_cold and
+   ff_hot). The sinks then sit within about 8 mV of saturation, so the
+   fold-node difference that booster mismatch leaves sets a current
+   difference, and offset_before_autozero_sigma at tt over 10 samples rose
+   from 1491 uV to 1636 uV against 1600 uV (1508 uV with the same booster
+   pair at the old fold level). The fold level stays at 0.2 V.
+
+9.4 Why the ends still fall short
+   At 1.30 V and ss_cold, M6 has 0.13 V against a saturation voltage of
+   67 mV and M4 has 0.19 V. Lowering M4's share through a wider MB3 (W = 2
+   or 4) cost more gain than it gave (88.1 dB and 82.2 dB). A longer mirror
+   (M3 and M4 at W = 30, L = 3) added 0.9 dB in a private deck of the same
+   bench, and note 3.5 found its noise cost. At ff, 1.62 V and 70 C, M6 has
+   69 mV against 94 mV at 1.30 V, and the crossing reads 68.9 dB, as
+   before. Both ends need gain on the PMOS side (a boosted M6) or a lower
+   output ceiling than 1.30 V at low supply, and at 0.30 V and ff_hot the
+   NMOS side needs about 6 dB more than the boosters now give.
+
+9.5 Drawn resistor length
+   Drawn to the rule of note 6.5, RR at 228 um read back at 232.02 um, so
+   the 0.175 um correction at 0.5 um width does not hold at every length.
+   It holds at 280 um, where RR stays.
+
+9.6 Figures after the changes
+   The table below gives the rows that the booster change can move. The
+   offset figures come from 10 mismatch samples, and from 40 at ss_cold
+   where the margin is thin. The extracted phase margin of the drawn core
+   at ff_hot was 71.90 deg before the change and 71.78 deg after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - least open-loop gain, before
+     - 91.6 dB
+     - 88.5 dB
+     - 77.7 dB
+   * - least open-loop gain, after
+     - 96.8 dB
+     - 89.0 dB
+     - 84.1 dB
+   * - boost loop overshoot, before and after
+     - 6.7%, 7.4%
+     - 7.1%
+     - 7.0%
+   * - integrator phase margin, 1 nF
+     - 83.3 deg
+     -
+     - 77.1 deg
+   * - integrator phase margin, 1 nF, extracted
+     - 78.3 deg
+     -
+     - 71.8 deg
+   * - offset before autozero, sigma, before and after
+     - 1491 uV, 1512 uV
+     - 1555 uV, 1565 uV (40 samples)
+     -
+   * - offset after autozero, 3 sigma
+     - 8.9 uV
+     - 5.9 uV (40 samples)
+     -
+   * - noise_pa
+     - 7.54 pA
+     -
+     - 8.43 pA

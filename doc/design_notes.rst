@@ -818,8 +818,8 @@ The ota_gain figures are the least of the bench's seven output levels.
      - 96.8 dB
      - 89.0 dB
      - 84.1 dB
-   * - boost loop overshoot, before and after
-     - 6.7%, 7.4%
+   * - boost loop overshoot
+     - 7.4% (6.7% before)
      - 7.1%
      - 7.0%
    * - integrator phase margin, 1 nF

@@ -15,17 +15,14 @@ KNOWN_NA = 20.0
 
 # Cycles after a new current, the last one read. With 1 nF the double layer
 # takes several cycles to reach its periodic state after a step of current.
+# At zero current it still drifts after wake-up (3.2, 2.5 and 2.1 mV in
+# conversions 2 to 4 at tt), so the zero run keeps step with the others.
 SETTLE = {"20p": 2, "1n": 4}
 
 # Cycles after a new code at full scale. C_F sets how far we falls in the
 # window, so with 1 nF the first conversion after a change from code 32 to
 # 12 read 0.18% from its settled value and the second 0.04% (ss_cold).
 AFTER_CODE = {"20p": 1, "1n": 2}
-
-# Zero current moves no charge through the double layer. The wake-up cycle
-# is not read.
-ZERO_SETTLE = 2
-ZERO_AFTER  = 1
 
 # The nominal code, and one on each side near the codes that the cap corners
 # need (14 and 56), so the step as built is taken close to the answer.
@@ -65,7 +62,7 @@ def main():
 
             # nominal code; the minus run only settles
             zero_32, known_32, _ = side_by_side([
-                (convert, zero, ZERO_SETTLE), (convert, known, settle), (minus.advance, settle),
+                (convert, zero, settle), (convert, known, settle), (minus.advance, settle),
             ])
             gain = trim.gain_mohm(known_32, zero_32, KNOWN_NA)
             first, _ = trim.pick_code(gain, NOMINAL_CODE)
@@ -74,7 +71,7 @@ def main():
             # the drawn law says which side; that side's code gives the step as built
             side = SIDE_CODES[0] if first < NOMINAL_CODE else SIDE_CODES[1]
             zero_side, known_side = side_by_side([
-                (convert, zero, ZERO_AFTER, side), (convert, known, after, side),
+                (convert, zero, after, side), (convert, known, after, side),
             ])
             code, ideal = trim.refine_code((NOMINAL_CODE, gain),
                                            (side, trim.gain_mohm(known_side, zero_side, KNOWN_NA)))
@@ -82,8 +79,7 @@ def main():
             # check at the chosen code across full scale
             readings = {zero: zero_side, known: known_side}
             runs = [run for run in (zero, known) if run.code != code] + [minus]
-            values = side_by_side([(convert, run, ZERO_AFTER if run is zero else after, code)
-                                   for run in runs])
+            values = side_by_side([(convert, run, after, code) for run in runs])
             readings.update(zip(runs, values))
             trimmed = trim.gain_error_pct(
                 [(KNOWN_NA, readings[known]), (-KNOWN_NA, readings[minus])], readings[zero]

@@ -10,10 +10,15 @@ buffer: hold buffer at +20 nA then -20 nA, output common mode and held V1 - V0
 * and s1 closed from b + 1, s0 open at b + 5 (tick 43), s1 open at b + 25 and
 * hold from b + 26 for 44 ticks (ticks 144 to 37). The integrate window is cut
 * from 100 ticks to 20 to hold the bench to one minute, because the buffer
-* only tracks during it. Conversions start at b = 1 and b = 71.
+* only tracks during it. Conversions start at b = 41 and b = 111.
 .param tk0 = 0.27u
-.param b1  = 1
-.param b2  = 71
+.param b1  = 41
+.param b2  = 111
+
+* The operating point leaves the CMFB capacitors with an arbitrary charge
+* (0.46 V of common-mode error at ss_cold), and the loop removes about 11% of
+* it per clock. The first conversion therefore starts 40 ticks in, as it
+* starts a whole conversion after wake-up in the readout.
 
 * The result is read where the chain reads it, 0.7 us after valid rises at
 * tick 149, five ticks after hold. The settled value is read at the same
@@ -31,6 +36,13 @@ buffer: hold buffer at +20 nA then -20 nA, output common mode and held V1 - V0
 .csparam v1t1 = {tk0+(b1+25)*1u}
 .csparam v0t2 = {tk0+(b2+5)*1u}
 .csparam v1t2 = {tk0+(b2+25)*1u}
+
+* windows of the hold input common mode and the supply current
+.csparam hold1 = {tk0+(b1+69)*1u+0.03u}
+.csparam hend1 = {tk0+(b1+70)*1u-0.02u}
+.csparam hold2 = {tk0+(b2+69)*1u+0.03u}
+.csparam tend  = {tk0+(b2+70)*1u-0.02u}
+.csparam tbeg  = {tk0+(b1-1)*1u+0.98u}
 
 * ----------------------------------------------------------------------------
 * Supplies, references, bias
@@ -113,7 +125,7 @@ cnn    outn   0      2p
 
 .control
 save outp outn vcm vbp xbuf.vbx xbuf.vbq xbuf.inp xbuf.inn vddb#branch
-tran 100n 141.5u
+tran 100n 181.5u
 
 let ocm  = (v(outp) + v(outn))/2 - v(vcm)
 let odif = v(outp) - v(outn)
@@ -143,9 +155,9 @@ meas tran dif_m20 find odif at=$&read2
 * last tick of each hold
 meas tran end_p20 find odif   at=$&last1
 meas tran end_m20 find odif   at=$&last2
-meas tran ic_p20  avg icm     from=70.3u  to=71.25u
-meas tran ic_m20  avg icm     from=140.3u to=141.25u
-meas tran i_buf   avg i(vddb) from=1.25u  to=141.25u
+meas tran ic_p20  avg icm     from=$&hold1 to=$&hend1
+meas tran ic_m20  avg icm     from=$&hold2 to=$&tend
+meas tran i_buf   avg i(vddb) from=$&tbeg  to=$&tend
 
 * plate node at V0 and V1
 meas tran x0_c1 find v(xbuf.vbx) at=$&v0t1

@@ -7,13 +7,16 @@ chain: whole readout and sequencer, wake-up, +20, -20 and 0 nA, power-down
 .param trim   = 32
 .param en_off = 375u
 
-* With repeat = 1 every conversion takes +20 nA, so the first one after
-* wake-up can be compared with the third (make wake).
+* With repeat = 1 every conversion takes the first current, so the first one
+* after wake-up can be compared with the third (make wake). With order = 1
+* the first two currents swap, so the zero-current conversion follows +20 nA.
 .param repeat = 0
-.param i1     = 20n
-.param i2     = {-20n + 40n*repeat}
-.param i3     = {20n*repeat}
+.param order  = 0
+.param i1     = {20n - 40n*order}
+.param i2     = {i1*(2*repeat - 1)}
+.param i3     = {i1*repeat}
 .csparam repeat_all = {repeat}
+.csparam order_all  = {order}
 
 .include $ROOT/benches/fixture.spice
 
@@ -35,9 +38,15 @@ let t_read1 = t_valid1 + 0.7e-6
 let t_read2 = t_valid2 + 0.7e-6
 let t_read3 = t_valid3 + 0.7e-6
 let vdiff    = v(outp) - v(outn)
-meas tran out_p20  find vdiff at=$&t_read1
-meas tran out_m20  find vdiff at=$&t_read2
+meas tran out_c1   find vdiff at=$&t_read1
+meas tran out_c2   find vdiff at=$&t_read2
 meas tran out_zero find vdiff at=$&t_read3
+let out_p20 = out_c1
+let out_m20 = out_c2
+if order_all gt 0.5
+  let out_p20 = out_c2
+  let out_m20 = out_c1
+end
 
 * Plate node at V0 and V1 of each conversion. It is read 20 ns before s0 or
 * s1 crosses mid-rail, because the switch edges kick it by 0.5 mV.
@@ -85,6 +94,10 @@ let ipd_ua         = -i_pd*1e6
 let first_valid_us = (t_valid1 - t_en)*1e6
 let vbp_step_p20_uv  = (x1_c1 - x0_c1)*1e6
 let vbp_step_m20_uv  = (x1_c2 - x0_c2)*1e6
+if order_all gt 0.5
+  let vbp_step_p20_uv = (x1_c2 - x0_c2)*1e6
+  let vbp_step_m20_uv = (x1_c1 - x0_c1)*1e6
+end
 let vbp_step_zero_uv = (x1_c3 - x0_c3)*1e6
 let plates_found = x0_c1 lt 1e8 and x1_c1 lt 1e8 and x0_c2 lt 1e8
 let plates_found = plates_found and x1_c2 lt 1e8 and x0_c3 lt 1e8 and x1_c3 lt 1e8
@@ -98,7 +111,7 @@ echo "idd_ua = $&idd_ua"
 echo "ipd_ua = $&ipd_ua"
 echo "first_valid_us = $&first_valid_us"
 if repeat_all gt 0.5
-  let wake_repeat_uv = (out_p20 - out_zero)*1e6
+  let wake_repeat_uv = (out_c1 - out_zero)*1e6
   echo "wake_repeat_uv = $&wake_repeat_uv"
 end
 if plates_found

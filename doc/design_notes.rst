@@ -738,6 +738,85 @@ The chain, trim and inl benches exceed their budgets of 5, 5 and 12
 minutes, because the clock edges and the co-simulated sequencer set the
 time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
 
+8. Hold buffer, third cut
+-------------------------
+
+The failures below were seen on the schematic while vbp_replica and the
+hold-buffer benches were reworked. The replica of 8.1 was not kept (8.6),
+so the circuit is still that of section 4. The probes that gave the waveforms were
+copies of the buffer and chain decks with more nodes saved, and they are not
+part of the repository.
+
+8.1 Replica too slow for tick 38
+   In the buffer bench at ss_cold, after the +20 nA hold, vbq was still
+   4.1 mV below its settled level at the end of tick 38 and the plate node
+   another 1.4 mV behind it. vbq recovered with a time constant of about
+   0.3 us, so the pair gave only about 40 uS against the 12 pF of the plates
+   and CQ, and the plates charged through a single dump switch in series with
+   the tgate_ci of samp. vbp then dipped by 3.3 mV at tick 39. A pair of
+   W = 80, L = 2 and the mirror W = 40, L = 2 (both low Vt), a tail of 16 uA
+   and three dump switches in parallel were tried. In a probe of
+   the same bench with these sizes (single-finger devices), vbq and the plate node
+   end tick 38 within 0.16 mV of their settled levels and the dip at tick 39
+   is 0.78 mV, most of it the replica's own offset. The buffer's supply
+   current rises from 12.8 uA to 19.4 uA at ss_cold (23.7 uA at tt).
+
+8.2 Replica offset
+   The replica's offset was drawn from the kit's mismatch models in 40
+   operating points at ss_cold, with vbp held at 1.067 V and the tail fed
+   from a unit nbias diode. The first replica gave a mean of -3.68 mV and a
+   sigma of 2.47 mV. The sizes of 8.1 (the cell's own netlist) give
+   -2.13 mV and 0.99 mV. At 3 sigma the offset reaches 5.1 mV, which makes
+   the dip at tick 39 about 1.8 mV, over twice the nominal 0.78 mV but below
+   the 3.3 mV that the first replica gave at its nominal offset.
+
+8.3 Buffer bench read an unsettled common-mode loop
+   The buffer bench opened with its first conversion at once. The
+   operating point leaves the CMFB capacitors with an arbitrary charge, the
+   output common mode started 0.46 V off at ss_cold, and the loop removes
+   about 11% of it per clock, so the first valid-time read still carried
+   21 mV of start-up at ss_cold and 26.4 mV at ss, 1.62 V, 0 C with low
+   passives. In the readout the first valid comes a whole conversion after
+   wake-up. The bench now starts its first conversion 40 ticks in, and
+   reads 10.8 mV at ss_cold and 11.9 mV at the low-passive crossing.
+
+8.4 Zero-current conversion after +20 nA
+   The chain takes ``order = 1`` for the order -20, +20, 0 nA, so the
+   zero-current conversion follows +20 nA. With the replica of 8.1 the plate
+   node moves by 67 uV across it at ss_cold and 25.7 uV at ff_hot, against
+   about 150 uV before. The chain's waveforms at ss_cold show the
+   rest to be the wake-up of the bias cell's filtered gate (vgf), not the
+   replica. vgf fell by 110 uV when the wake-up bypass opened and then crept
+   up by 520 uV over 400 us, about 45 uV of it across the third conversion.
+   The follower carries that to vbp, and the creep adds to the zero-current
+   step in either order. In the default order the step reads 7 uV at tt,
+   42 uV at ss_cold and 1.4 uV at ff_hot (2 uV at ss_cold before 8.1,
+   where the replica's larger memory of -20 nA cancelled the creep). Split
+   as a common creep and a symmetric memory, the two orders at ss_cold give
+   about 55 uV of creep and 12 uV of memory. The chain's supply current at
+   tt is 71.6 uA.
+
+8.5 First conversion after wake-up
+   With every conversion at +20 nA, the first conversion after wake-up
+   still reads 219.9 uV less than the third at ff_hot after 8.1 (205.5 uV
+   before). The plate node moves by -160 uV, -370 uV and -430 uV across the
+   three conversions. The charging current of the hold plates (4.4) flows
+   through vbp, and its share that reaches vgf through the follower's gate
+   builds up over several 125 us filter time constants, so the step of the
+   first conversion is smaller than that of the later ones. The replica
+   does not take part in it. It is not mended, and needs a lower source
+   impedance at vbp during the window or a filter that the follower's gate
+   cannot pull, both in the bias cell.
+
+8.6 Replica rework not kept
+   The replica of 8.1 cut the memory after +20 nA from about 150 uV to
+   67 uV at ss_cold, still above 40 uV, while the zero-current step after
+   -20 nA, which the project row vbp_memory_zero holds to 40 uV, rose from
+   2 uV to 42 uV because the creep of vgf (8.4) no longer cancels. It also
+   took 8 uA of the supply budget (71.6 uA of 75 uA at tt). The rework
+   waits for the bias cell's filter to be mended. The buffer bench's later
+   start (8.3) and the chain's order parameter (8.4) are kept.
+
 9. OTA, third cut
 -----------------
 
@@ -842,3 +921,68 @@ The ota_gain figures are the least of the bench's seven output levels.
      - 7.54 pA
      -
      - 8.43 pA
+
+10. Extracted readout and CI time
+---------------------------------
+
+The readout's benches now simulate the integrator core's extracted netlist.
+Every figure below is from single ngspice or ``signoff sim`` runs at the
+corner named.
+
+10.1 Clock edges set the time step
+   A 60 us run of the whole readout at ss_cold took 43 s of CPU with 6271
+   accepted and 2463 rejected time points. About 50 accepted points fall
+   within 250 ns after each clock edge, in the non-overlap generator of the
+   buffer's common-mode loop and the sc_cmfb switches. With the clock into
+   the readout held low the same run took 9 s, and stopping the sequencer's
+   clock alone saved 10%. Gear integration doubled the time and an xtrtol
+   of 7 saved 17%, so neither was taken. The cost per cycle is therefore
+   fixed by the circuit, and CI time is cut by simulating fewer cycles.
+
+10.2 Magic's netlist holds each finger as a device
+   Magic extracts the core as 213 transistors and 188 MIM devices. A
+   two-cycle conversion at +20 nA at ss_cold took 192 s of CPU on the
+   schematic, 277 s on that netlist and 213 s on the same extraction with
+   parallel fingers merged (108 transistors), and the merged netlist read
+   within 7 uV of the unmerged one (0.339099 V against 0.339092 V).
+   ``make pex`` (layout/extract.tcl) writes the merged netlist, which
+   signoff/ammeter.toml names as the core's extracted netlist. Magic gives a
+   merged device's count as M, which ngspice multiplies by, and the kit's
+   mismatch scales with mult, so the Makefile writes both. Without mult a
+   merged pair of 17 fingers would carry the mismatch of one finger.
+
+10.3 Metal over the C_F0 plate counted as feedback capacitance
+   Magic adds the metal4 and metal5 over the C_F0 plate to the bottom
+   plate on top of the MIM device, although the top plate lies between
+   them. A full metal4 cover with a metal5 plate above put 180 fF between
+   we and out, which raised C_F at code 32 to 5.25 pF at tt against the
+   kit model's 5.02 pF (design review 22). Five strips still left 87 fF and
+   25 pads under a metal5 grid 59 fF, because the metal5 edges couple down
+   to the plate. The top plate is now contacted on five pads in one column
+   under the we bar, which leaves 14.6 fF. A via4 painted over a MIM
+   contact replaces it in Magic, so each pad's contact sits beside its
+   via4. The trim units are drawn with half their width contacted
+   (ccov +50), the least that still encloses the via4, which halves their
+   1.5 fF each.
+
+10.4 Trim procedure with each current's run kept open
+   The trim used to start a fresh run for every code and current, so each
+   of them paid for the electrode's settling. Each current (0, +20 and
+   -20 nA) now has one run in ngspice's pipe mode (ammeter/session.py),
+   which stops 150 ns before the end of a cycle, inside the reset, and
+   takes a new code with ``alter`` before it resumes. After a change from
+   code 32 to 12 at +20 nA and ss_cold, the conversions read 0.011%,
+   0.0008% and 0 from the third with 20 pF, and 0.18%, 0.04% and 0 with
+   1 nF, so a new code is held one cycle with 20 pF and two with 1 nF. The
+   runs simulate 11 cycles in all with 20 pF (16 before) and 22 with 1 nF
+   (32 before). At ss_cold with 20 pF on the extracted core the procedure
+   took 7 minutes with its three runs side by side, picked code 13 (ideal
+   12.54) and left 0.41% of gain error.
+
+10.5 Zero-current run with 1 nF drifts after wake-up
+   The zero-current run first read only two cycles at the first code and
+   one after each change, on the view that zero current moves no charge
+   through the double layer. With 1 nF at tt its conversions 2 to 4 read
+   -3.2, -2.5 and -2.1 mV, because C_dl still drifts from its starting
+   point after wake-up. Read at other cycles than the known current, that
+   drift enters the gain. The zero run now keeps step with the others.

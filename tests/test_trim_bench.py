@@ -113,7 +113,7 @@ def test_codes_change_only_between_conversions(simulator, monkeypatch):
 def test_one_nanofarad_holds_each_current_and_code_longer(simulator, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CEL", "1n")
     assert trim_bench.main() == 0
-    assert codes_of(simulator / "zero") == [32, 32, 12, 20]
+    assert codes_of(simulator / "zero") == [32] * 4 + [12] * 2 + [20] * 2
     assert codes_of(simulator / "known") == [32] * 4 + [12] * 2 + [20] * 2
     assert codes_of(simulator / "minus") == [32] * 4 + [20] * 2
 

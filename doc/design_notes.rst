@@ -692,7 +692,8 @@ come from the extracted layout unless a note says otherwise.
    estimated loads of its main nets in the integrator wrapper, and the drawn
    core is signed off in signoff/integrator.toml (drc, lvs and the
    integrate-phase margin, extracted). A netlist with parallel fingers
-   merged might remove much of the cost, and was not tried. Note that the
+   merged might remove much of the cost, and was not tried then (10.2
+   now does so, and the benches run the extracted core). Note that the
    benches which place integrator_core directly (loop, az_loop, boost_loop,
    noise, offset) now run it with no wire loads at all, because the OTA's and
    the core's estimates were removed for lvs. Their extracted runs (loop in

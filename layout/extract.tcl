@@ -12,7 +12,7 @@ expand
 
 # ports in the schematic's order
 set index 1
-foreach name {vdd vss we inn vref vaz out az aza nbias pbias rst azi azs t0 t1 t2 t3 t4 t5} {
+foreach name {vdd vss we inn vref out az aza nbias pbias rst azi azs t0 t1 t2 t3 t4 t5} {
     findlabel $name
     port make $index
     incr index

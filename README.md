@@ -8,7 +8,7 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
  en, rst_n, clk ─► sequencer ─► pd azi azs rst pre s0 s1 hold valid
                                  │
  ┌────────────────────────── readout ──────────────────────────────────┐
- │ bias ─► ota, fd_ota, vaz, vbp                                        │
+ │ bias ─► ota, fd_ota, vbp                                             │
  │          ┌── C_F0 4.04 pF ∥ trim_array (6 bits, 30 fF to 960 fF) ──┐ │
  │ we ──────┼── SW_RST (rst) ──────────────────────────────────────────┤ │
  │          ├─ SW_XS (azi) ─ vref     ota(−)   out ──┬─ s0 ─ C_H0 ─┐   │

@@ -43,7 +43,10 @@ build/gds/integrator.gds: layout/integrator.tcl
 
 # The readout's benches simulate this netlist. Magic writes a merged
 # device's count as M, which ngspice multiplies by, and the kit's mismatch
-# reads mult, so both are given. Magic's note on floating nets is dropped.
+# reads mult, so both are given. Magic gives the merged device the junction
+# areas and perimeters of all its fingers, which ngspice would multiply
+# again, so they are divided by the count. Magic's note on floating nets is
+# dropped.
 pex: build/pex/integrator_core.spice
 
 build/pex/integrator_core.spice: build/gds/integrator.gds layout/extract.tcl
@@ -51,8 +54,11 @@ build/pex/integrator_core.spice: build/gds/integrator.gds layout/extract.tcl
 	@rm -f $@ $(@D)/integrator_core.merged.spice
 	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/extract.log 2>&1
 	@test -s $(@D)/integrator_core.merged.spice || { tail -20 $(@D)/extract.log; exit 1; }
-	sed -e 's/ \*\*FLOATING//' -e 's/ M=\([0-9][0-9]*\)$$/ M=\1 mult=\1/' \
-	  $(@D)/integrator_core.merged.spice > $@
+	sed -e 's/ \*\*FLOATING//' $(@D)/integrator_core.merged.spice | awk '\
+	  /^X/ && / M=[0-9]+$$/ { count = substr($$NF, 3); \
+	    for (i = 1; i <= NF; i++) if ($$i ~ /^(ad|as|pd|ps)=/) { \
+	      split($$i, pair, "="); $$i = pair[1] "=" pair[2] / count } \
+	    $$0 = $$0 " mult=" count } { print }' > $@
 
 plot: build/gds/integrator.gds
 	$${PYTHON_EXE:-python3} layout/plot.py

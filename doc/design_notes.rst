@@ -951,6 +951,12 @@ corner named.
    merged device's count as M, which ngspice multiplies by, and the kit's
    mismatch scales with mult, so the Makefile writes both. Without mult a
    merged pair of 17 fingers would carry the mismatch of one finger.
+   Magic also gives the merged device the junction areas of all its
+   fingers, which ngspice multiplied again. The first merged netlist read
+   the same conversion, but its integrator phase margin at tt was 50.6 deg
+   against 78.5 deg on Magic's own netlist, because the fold nodes carried
+   16 times their junction capacitance. The Makefile divides ad, as, pd and
+   ps by the count, and the margin reads 78.1 deg.
 
 10.3 Metal over the C_F0 plate counted as feedback capacitance
    Magic adds the metal4 and metal5 over the C_F0 plate to the bottom

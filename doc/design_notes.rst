@@ -702,42 +702,41 @@ come from the extracted layout unless a note says otherwise.
 7. Bench run times
 ------------------
 
-The times below are the wall-clock time of one run of each bench at the
-typical corner, single-threaded, taken from the run folders of one
-``make test`` on a clean clone while the other benches shared the machine,
-so they are upper figures.
+The times below are the wall-clock time of each run, from the run folders
+of one ``make test`` on a clean clone of the revision that put the readout
+on the extracted core, with the trim of 10.4. The machine carried 12 to 16
+runs on its 8 cores for most of it, so they are upper figures. The whole
+sign-off of the readout took 64 minutes, over the 60 minutes aimed at.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Time at tt
-   * - chain (trtol 1)
-     - 532 s
-   * - trim, 20 pF
-     - 789 s
+     - Extracted core, loaded machine
+   * - chain (trtol 1), each corner
+     - 2470 s to 2509 s
+   * - inl, each corner
+     - 3525 s to 3873 s
+   * - trim, 20 pF, each corner
+     - 1783 s to 1801 s
    * - trim, 1 nF
-     - 2177 s
-   * - inl
-     - 692 s (1049 s)
+     - 1656 s to 2809 s
    * - buffer
-     - 39 s (63 s)
+     - 92 s
+   * - az_range
+     - 30 s to 36 s
    * - offset, one sample
-     - 5 s
-   * - noise, bias
-     - 3 s to 4 s
+     - 16 s or less
+   * - noise, bias, boost_loop, ota_gain
+     - 11 s or less
    * - loop, az_loop, buffer_loop, cmfb_loop
-     - 1 s or less
+     - 2 s or less
 
-Figures in parentheses are the CPU time of single ``signoff sim`` runs
-after the hold plates were moved onto vbp_replica (4.1), taken while the
-machine carried about twice as many runs as it has cores, so they are upper
-figures and not comparable with the others. The chain at ff_hot took 755 s
-of CPU in the same conditions.
-
-The chain, trim and inl benches exceed their budgets of 5, 5 and 12
-minutes, because the clock edges and the co-simulated sequencer set the
-time step. The whole sign-off ran in about 50 minutes on 8 cores, with trim at ff_hot and 1 nF the longest run.
+Alone on the machine, a two-cycle conversion at ss_cold takes 192 s of CPU
+on the schematic and 213 s on the extracted core (10.2), so a cycle costs
+about 100 s and the loaded figures above are two to three times that. The
+chain and inl benches are the longest runs and the next to cut. Schematic
+times on the same revision were not measured.
 
 8. Hold buffer, third cut
 -------------------------
@@ -993,3 +992,21 @@ corner named.
    -3.2, -2.5 and -2.1 mV, because C_dl still drifts from its starting
    point after wake-up. Read at other cycles than the known current, that
    drift enters the gain. The zero run now keeps step with the others.
+
+10.6 Autozero window at ff_hot on the extracted core
+   On the extracted core az_range reads the window's low end at -7.50 mV
+   at ff_hot (the last step of its 1 mV sweep that one autozero still
+   corrects, 0.7 uV short of the row's -7.5 mV), against -8.50 mV on the
+   schematic in the same revision. The az node sits at 0.272 V there
+   against 0.249 V on the schematic, so the auxiliary pair's tail runs out
+   of headroom one step earlier. It is not mended yet, and the project row
+   autozero_window_low fails at ff_hot.
+
+10.7 Offset spread on the merged netlist
+   offset_before_autozero_sigma reads 1001 uV at ss_cold on the merged
+   extracted netlist against 1555 uV on the schematic. The kit draws its
+   mismatch once a subcircuit instance, scaled by 1/sqrt(l w mult), so a
+   merged device with mult equal to its count should spread as its fingers
+   do. Whether the per-finger netlist gives the same figure was not run,
+   so the row is listed in signoff/pending as not yet confirmed.
+

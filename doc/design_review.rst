@@ -260,10 +260,10 @@ the four cases below.
        4.80% against the 3% of function_tt, and about 15.2% at ss_cold
        against 16%.
      - blocks function_tt
-     - None in the layout, because the count is the extraction's, and the
-       trim takes it out. The readout's rows run the integrator's schematic
-       in CI (design note 6.9), and the extracted readout stands in
-       signoff/pending (extracted_readout) with this count.
+     - The C_F0 top plate is contacted on five pads under the we bar and
+       the trim units on half their width, which cuts the counted coupling
+       from 180 fF to 14.6 fF (design note 10.3). The readout's rows run on
+       the extracted core.
      - chain at tt and ss_cold, extracted and with ``--schematic``
    * - 23
      - ss_cold, 1 nF, extracted: the law gives C_F(n) = 4.70 pF +
@@ -271,7 +271,9 @@ the four cases below.
        the rounding reaches 0.39%, which takes the gain-error budget from
        0.52% to 0.56% of the 0.6% row.
      - costs margin on gain_error
-     - None yet. The trim prints the ideal code and the signed error.
+     - None needed after row 22's fix. At ss_cold with 1 nF on the
+       extracted core the trim picked code 8 (ideal 7.94) and left 0.04%
+       (single run before the zero run was held in step, design note 10.5).
      - trim at ss_cold with cel = 1n, extracted
    * - 24
      - ss_cold: after +20 nA the replica is still 4.4 mV short at the end of
@@ -279,7 +281,9 @@ the four cases below.
        next V1 - V0. vbp_memory_zero sees only the conversion after -20 nA,
        and -20 nA reads 0.26% more than +20 nA.
      - costs margin on gain_error and inl
-     - None yet. It stands in signoff/pending (vbp_memory_full_scale).
+     - A faster replica cut it to 67 uV but moved the zero-current row to
+       42 uV at ss_cold, so it was not kept (design notes 8.1, 8.6). It
+       stands in signoff/pending (vbp_memory_full_scale).
      - chain in the order -20, +20, 0 nA at ss_cold; inl at ss_cold
    * - 25
      - Every corner: the replica's pair and mirror give about 2.7 mV of
@@ -287,6 +291,7 @@ the four cases below.
        3.5 mV, so the tick-39 dip can reach about 5.8 mV a cycle, twice the
        largest seen.
      - costs margin on inl and the first conversion after wake-up
-     - None yet. No run draws mismatch in shbuf, which stands in
-       signoff/pending (replica_mismatch).
+     - None yet. 40 operating points of the replica alone at ss_cold gave
+       a sigma of 2.47 mV (design note 8.2). It stands in signoff/pending
+       (replica_mismatch).
      - chain and ``make wake`` with mismatch samples of vbp_replica

@@ -20,42 +20,38 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on the extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml run the integrator's schematic, because its extracted netlist made the whole sign-off too slow for CI. The table below gives the worst figure of each row over tt, ss_cold and ff_hot from one `make test` run on a clean clone of the revision before this documentation commit (62 minutes on 8 cores; signoff/ammeter.toml ended SIGNOFF OPEN with only pending rows open, signoff/integrator.toml SIGNOFF PASS). Figures marked extracted come from single `signoff sim` runs with the core's layout. Rows not met stand in signoff/pending with their reasons.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `make test` run on a clean clone of commit 07a639e (65 minutes on 8 cores). signoff/integrator.toml ended in SIGNOFF PASS. signoff/ammeter.toml ended in SIGNOFF FAIL, because the project row autozero_window_low missed by 0.7 uV at ff_hot on the extracted core (design note 10.6); every other failed row stands in signoff/pending.
 
-| Row | Limit | Worst (where) | Netlist |
+| Row | Limit | Worst (where) | Netlist of the core |
 |---|---|---|---|
-| Full-scale error at code 32, tt (function) | 3% | 0.20% | schematic |
-| Full-scale error at code 32, every corner | 16% | 14.0% (ff_hot) | schematic |
-| Full-scale error at code 32, tt | 3% | 4.80% | extracted, pending (extracted_readout) |
-| Gain error after trim, 20 pF and 1 nF | 0.6% | 0.29% (ss_cold, 20 pF, code 14) | schematic |
-| INL of full scale | 0.2% | 0.061% (ss_cold) | schematic |
-| Offset after autozero, mean ± 3 sigma of 40, codes 0 and 63 | ±150 uV | 8.2 uV (ff_hot) | schematic |
-| Offset after autozero, 3 sigma of 40, code 0 | ±150 uV | −75.4 uV (ff_hot) | extracted |
-| Noise per sample, 20 pF | 10 pA | 8.42 pA (ff_hot) | schematic |
-| Noise per sample, 20 pF | 10 pA | 8.42 pA (ff_hot) | extracted |
-| Supply current at tt | 75 uA | 63.7 uA | schematic |
-| Power-down current at ff_hot | 1 uA | 0.15 uA | schematic |
-| Integrator phase margin, 20 pF and 1 nF | 55° | 77.9° (ff_hot, 1 nF) | schematic |
-| Integrator phase margin, 20 pF and 1 nF | 55° | 71.9° (ff_hot, 20 pF) | extracted, signoff/integrator.toml |
-| Autozero loop phase margin | 55° | 89.6° | schematic |
-| Buffer phase margin | 55° | 88.8° | schematic |
-| Buffer common-mode loop phase margin | 55° (project) | 89.6° | schematic |
-| Gain-boost loop overshoot | 13% (project) | 6.7% (tt) | schematic |
-| Buffer common mode | ±25 mV | 20.9 mV (ss_cold) | schematic |
-| Bias settling | 10 us | 0.71 us (ss_cold) | schematic |
-| Plate node step after −20 nA | ±40 uV (project) | 9 uV (tt) | schematic |
-| Autozero window | ±7.5 mV (project) | −8.0 mV (ff_hot), +12.0 mV (ss_cold) | schematic |
-| Offset before autozero, sigma | 1600 uV (project) | 1555 uV (ss_cold) | schematic |
-| OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 77.7 dB (ff_hot), pending | schematic |
-| Zero-input error at 70 °C (stretch) | 20 pA | 1.1 pA | schematic |
+| Full-scale error at code 32, tt | 3% | 1.40% | extracted |
+| Full-scale error at code 32, every corner | 16% | 12.6% (ss_cold) | extracted |
+| Gain error after trim, 20 pF and 1 nF | 0.6% | 0.41% (ss_cold, 20 pF, code 13) | extracted |
+| INL of full scale | 0.2% | 0.059% (ss_cold) | extracted |
+| Offset after autozero, mean ± 3 sigma of 40, codes 0 and 63 | ±150 uV | −68.4 uV (ff_hot, code 63) | extracted |
+| Noise per sample, 20 pF | 10 pA | 8.44 pA (ff_hot) | extracted |
+| Supply current at tt | 75 uA | 64.6 uA | extracted |
+| Power-down current at ff_hot | 1 uA | 0.16 uA | extracted |
+| Integrator phase margin, 20 pF and 1 nF | 55° | 71.5° (ff_hot, 1 nF) | extracted |
+| Autozero loop phase margin | 55° | 89.8° (ff_hot) | extracted |
+| Buffer phase margin | 55° | 88.8° (ss_cold) | buffer schematic |
+| Buffer common-mode loop phase margin | 55° (project) | 89.6° | buffer schematic |
+| Gain-boost loop overshoot | 13% (project) | 8.0% (tt) | extracted |
+| Buffer common mode | ±25 mV | 10.8 mV (ss_cold) | buffer schematic |
+| Bias settling | 10 us | 0.72 us (ss_cold) | bias schematic |
+| Plate node step after −20 nA | ±40 uV (project) | 17 uV (tt) | extracted |
+| Autozero window | ±7.5 mV (project) | −7.50 mV (ff_hot, missed by 0.7 uV), +11.5 mV (ss_cold) | extracted |
+| Offset before autozero, sigma | 1600 uV (project) | 1001 uV (ss_cold), not confirmed (pending) | extracted |
+| OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 84.1 dB (ff_hot), pending after three attempts | OTA schematic |
+| Zero-input error at 70 °C (stretch) | 20 pA | 2.3 pA | extracted |
 
-Magic's extraction counts the metal4 to metal3 overlap across every MIM plate on top of the MIM device, which puts C_F at code 32 at 5.25 pF at tt against the kit model's 5.02 pF for the drawn plates (design review 22). The trim takes it out. The offset before autozero has a sigma of about 1.55 mV at every corner. The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
+The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with XSPICE and its `ivlng` d_cosim shim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make all` builds the cell netlists from the xschem sheets, the sequencer for d_cosim and the integrator's GDS from layout/integrator.tcl. The main job runs the whole readout at typical (wake-up from power-down, then +20, −20 and 0 nA, then power-down) and prints V1 − V0 of each conversion:
+`make all` builds the cell netlists from the xschem sheets, the sequencer for d_cosim, the integrator's GDS from layout/integrator.tcl and its merged extracted netlist from layout/extract.tcl. The main job runs the whole readout at typical (wake-up from power-down, then +20, −20 and 0 nA, then power-down) and prints V1 − V0 of each conversion:
 
     make chain
 

@@ -955,7 +955,12 @@ corner named.
    the same conversion, but its integrator phase margin at tt was 50.6 deg
    against 78.5 deg on Magic's own netlist, because the fold nodes carried
    16 times their junction capacitance. The Makefile divides ad, as, pd and
-   ps by the count, and the margin reads 78.1 deg.
+   ps by the count, and the margin reads 78.1 deg. Magic's merge also
+   gives a shared diffusion to one terminal of the merged device, so some
+   sources read no junction at all. Summed over the core, the merged
+   netlist holds 874 um2 of junction area and 7407 um of perimeter against
+   886 um2 and 6455 um in the per-finger netlist, and the split between
+   nodes differs, which the 0.4 deg between the two margins reflects.
 
 10.3 Metal over the C_F0 plate counted as feedback capacitance
    Magic adds the metal4 and metal5 over the C_F0 plate to the bottom

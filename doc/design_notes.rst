@@ -961,6 +961,11 @@ corner named.
    netlist holds 874 um2 of junction area and 7407 um of perimeter against
    886 um2 and 6455 um in the per-finger netlist, and the split between
    nodes differs, which the 0.4 deg between the two margins reflects.
+   The sign-off of the readout printed no match of this netlist against
+   the schematic. One netgen run with the kit's setup, outside CI and with
+   the wiring capacitors left out of both sides, found the merged netlist
+   and Magic's per-finger netlist (which matches the schematic in
+   signoff/integrator.toml) to match uniquely, ports included.
 
 10.3 Metal over the C_F0 plate counted as feedback capacitance
    Magic adds the metal4 and metal5 over the C_F0 plate to the bottom

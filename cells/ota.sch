@@ -57,11 +57,11 @@ C {lab_pin.sym} 920 -310 0 1 {name=l25 lab=sa2}
 C {lab_pin.sym} 880 -280 0 0 {name=l26 lab=az}
 C {lab_pin.sym} 920 -250 0 1 {name=l27 lab=fb}
 C {lab_pin.sym} 920 -280 0 1 {name=l28 lab=sa2}
-C {sky130_fd_pr/res_high_po.sym} 760 -200 0 0 {name=RA W=0.35 L=620 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 760 -200 0 0 {name=RA W=0.35 L=486 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 -230 0 0 {name=l29 lab=sa1}
 C {lab_pin.sym} 760 -170 0 0 {name=l30 lab=sa2}
 C {lab_pin.sym} 740 -200 0 0 {name=l31 lab=vss}
-T {sets gm_main / 60 with 2 uA tails} 800 -210 0 0 0.2 0.2 {}
+T {sets gm_main / 53 with 2 uA tails; shorter than 620 um so that az reaches -9.5 mV at ff_hot} 800 -210 0 0 0.2 0.2 {}
 T {folding sinks and cascodes} -100 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 0 0 0 {name=M3 W=20 L=2 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l32 lab=vdd}

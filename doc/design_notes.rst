@@ -1004,13 +1004,25 @@ corner named.
    drift enters the gain. The zero run now keeps step with the others.
 
 10.6 Autozero window at ff_hot on the extracted core
-   On the extracted core az_range reads the window's low end at -7.50 mV
-   at ff_hot (the last step of its 1 mV sweep that one autozero still
-   corrects, 0.7 uV short of the row's -7.5 mV), against -8.50 mV on the
-   schematic in the same revision. The az node sits at 0.272 V there
-   against 0.249 V on the schematic, so the auxiliary pair's tail runs out
-   of headroom one step earlier. It is not mended yet, and the project row
-   autozero_window_low fails at ff_hot.
+   On the extracted core az_range read the window's low end at -7.50 mV
+   at ff_hot (the last step of its 0.5 mV sweep that one autozero still
+   corrected, 0.7 uV short of the row's -7.5 mV), against -8.50 mV on the
+   schematic in the same revision. The high end read +12.5 mV with az at
+   1.63 V, the low end stopped with az at 0.272 V: the tails still had
+   current, but az, which is the OTA's output in autozero, had reached the
+   lowest level at which the OTA keeps its gain. With vref at 0.8 V, below
+   the middle of that range, and about 70 mV of az per mV of offset at
+   ff_hot, the low side ends first. RA is now 486 um (22 segments of
+   22 um), which lowers the gain ratio to 52.8, 48.0 and 56.6 at tt,
+   ss_cold and ff_hot (noise bench, noise_aux_ratio). ``signoff sim
+   signoff/ammeter.toml az_range`` on the extracted core reads -10.5 and
+   +15.0 mV at tt, -12.0 and +12.0 mV at ss_cold and -9.5 and +15.0 mV at
+   ff_hot; a trial at 530 um reached only -8.5 mV at ff_hot. The cost is
+   in C_OFF's share of the offset: the offset bench (40 samples, extracted)
+   reads -79.7, -73.5 and -83.8 uV (3 sigma) at tt, ss_cold and ff_hot,
+   against -68.4 uV at worst before, and az_loop keeps 89.6 deg. The extracted
+   resistor's length is read in whole microns a segment, so the length
+   is chosen as 22 segments of 22.09 um.
 
 10.7 Offset spread on the merged netlist
    offset_before_autozero_sigma reads 1001 uV at ss_cold on the merged

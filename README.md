@@ -2,7 +2,7 @@
 
 dividedtime-ammeter is an amperometric readout macro for a wearable electrochemical-sensing chip, on SKY130 at 1.8 V (1.62 V to 1.98 V, 0 °C to 70 °C). Every 150 µs it integrates the working-electrode current for exactly 100 µs on a MIM feedback capacitor of 5.00 pF and presents V1 − V0, the difference of the integrator output at the two ends of the window, on a differential output about vcm. Full scale is ±20 nA, which gives ±400 mV through 20.0 MΩ.
 
-The integrator's folded-cascode OTA is autozeroed once per cycle through an auxiliary input pair about 60 times weaker than the main pair, referred to vref. The auxiliary pair holds the offset on a 0.5 pF C_OFF and injects a correcting current into the folding node, so the sampled kT/C of C_OFF reaches the input divided by 60. Taking V1 − V0 removes the reset kT/C, the reset pedestal and low-frequency noise. A fully differential folded-cascode buffer flips the two hold capacitors around itself, and their buffer-side plates return through a unity-gain copy of vbp before they sample it. A constant-gm bias with start-up and power-down feeds both amplifiers, and a SystemVerilog sequencer clocked at 1 MHz drives every switch.
+The integrator's folded-cascode OTA is autozeroed once per cycle through an auxiliary input pair about 50 times weaker than the main pair, referred to vref. The auxiliary pair holds the offset on a 0.5 pF C_OFF and injects a correcting current into the folding node, so the sampled kT/C of C_OFF reaches the input divided by about 50. Taking V1 − V0 removes the reset kT/C, the reset pedestal and low-frequency noise. A fully differential folded-cascode buffer flips the two hold capacitors around itself, and their buffer-side plates return through a unity-gain copy of vbp before they sample it. A constant-gm bias with start-up and power-down feeds both amplifiers, and a SystemVerilog sequencer clocked at 1 MHz drives every switch.
 
 ```
  en, rst_n, clk ─► sequencer ─► pd azi azs rst pre s0 s1 hold valid

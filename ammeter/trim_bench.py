@@ -29,6 +29,12 @@ AFTER_CODE = {"20p": 1, "1n": 2}
 NOMINAL_CODE = 32
 SIDE_CODES   = (12, 52)
 
+# Each trim runs three ngspice sessions under one job of the sign-off, so
+# the machine carries more runs than cores. At a lower priority the trims
+# fill the cores that the single-run benches (chain, inl) leave idle,
+# instead of slowing the longest of them.
+NICENESS = 10
+
 
 def side_by_side(jobs):
     """Runs each (callable, args) at once and returns their results in order."""
@@ -52,6 +58,7 @@ def main():
         print(f"trim: unknown electrode {cel!r}", file=sys.stderr)
         return 1
     settle, after = SETTLE[cel], AFTER_CODE[cel]
+    os.nice(NICENESS)
 
     try:
         with ExitStack() as stack:

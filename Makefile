@@ -6,6 +6,7 @@ SHELL    := /bin/bash
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP ?= $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -46,19 +47,30 @@ build/gds/integrator.gds: layout/integrator.tcl
 # reads mult, so both are given. Magic gives the merged device the junction
 # areas and perimeters of all its fingers, which ngspice would multiply
 # again, so they are divided by the count. Magic's note on floating nets is
-# dropped.
+# dropped. The result is matched with netgen against the same extraction
+# with every finger a device (wiring capacitors left out of both, which
+# differ where fingers merge; the kit's setup compares the MIM devices as
+# black boxes, by connection only), and written only if they match.
 pex: build/pex/integrator_core.spice
 
 build/pex/integrator_core.spice: build/gds/integrator.gds layout/extract.tcl
 	@mkdir -p $(@D)
-	@rm -f $@ $(@D)/integrator_core.merged.spice
+	@rm -f $@ $(@D)/integrator_core.merged.spice $(@D)/integrator_core.fingers.spice $(@D)/match.out
 	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/extract.log 2>&1
 	@test -s $(@D)/integrator_core.merged.spice || { tail -20 $(@D)/extract.log; exit 1; }
 	sed -e 's/ \*\*FLOATING//' $(@D)/integrator_core.merged.spice | awk '\
 	  /^X/ && / M=[0-9]+$$/ { count = substr($$NF, 3); \
 	    for (i = 1; i <= NF; i++) if ($$i ~ /^(ad|as|pd|ps)=/) { \
 	      split($$i, pair, "="); $$i = pair[1] "=" pair[2] / count } \
-	    $$0 = $$0 " mult=" count } { print }' > $@
+	    $$0 = $$0 " mult=" count } { print }' > $(@D)/integrator_core.unchecked.spice
+	grep -v '^C' $(@D)/integrator_core.unchecked.spice > $(@D)/match.merged.spice
+	grep -v '^C' $(@D)/integrator_core.fingers.spice > $(@D)/match.fingers.spice
+	netgen -batch lvs "$(@D)/match.merged.spice integrator_core" \
+	  "$(@D)/match.fingers.spice integrator_core" $(NETGEN_SETUP) $(@D)/match.out \
+	  > $(@D)/match.log 2>&1
+	@grep -qx 'Final result: Circuits match uniquely.' $(@D)/match.out || \
+	  { echo "the merged netlist does not match Magic's per-finger netlist, see $(@D)/match.out"; exit 1; }
+	mv $(@D)/integrator_core.unchecked.spice $@
 
 plot: build/gds/integrator.gds
 	$${PYTHON_EXE:-python3} layout/plot.py

@@ -965,7 +965,17 @@ corner named.
    the schematic. One netgen run with the kit's setup, outside CI and with
    the wiring capacitors left out of both sides, found the merged netlist
    and Magic's per-finger netlist (which matches the schematic in
-   signoff/integrator.toml) to match uniquely, ports included.
+   signoff/integrator.toml) to match uniquely, ports included. ``make
+   pex`` now makes that comparison every time: layout/extract.tcl also
+   writes the per-finger netlist, netgen matches the two with the wiring
+   capacitors left out, and the merged netlist is written only on
+   "Circuits match uniquely". The kit's setup treats the MIM devices as
+   black boxes there, so they are compared by connection and not by size;
+   their sizes are held by the lvs of signoff/integrator.toml, where
+   Magic's netlist and the schematic are matched. tests/test_pex_match.py
+   applies tests/faults/pex_width_divided.patch (width divided by the
+   finger count, like the junction areas) to a copy and expects make pex
+   to stop.
 
 10.3 Metal over the C_F0 plate counted as feedback capacitance
    Magic adds the metal4 and metal5 over the C_F0 plate to the bottom

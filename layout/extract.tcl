@@ -31,4 +31,9 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice -o integrator_core.merged.spice
+
+# The same extraction with every finger a device, which make pex matches
+# against the merged netlist.
+ext2spice merge none
+ext2spice -o integrator_core.fingers.spice
 quit -noprompt

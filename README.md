@@ -51,7 +51,7 @@ The records of the runs outside CI are in doc/records, and the design notes give
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with XSPICE and its `ivlng` d_cosim shim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make all` builds the cell netlists from the xschem sheets, the sequencer for d_cosim, the integrator's GDS from layout/integrator.tcl and its merged extracted netlist from layout/extract.tcl. The main job runs the whole readout at typical (wake-up from power-down, then +20, −20 and 0 nA, then power-down) and prints V1 − V0 of each conversion:
+`make all` builds the cell netlists from the xschem sheets, the sequencer for d_cosim, the integrator's GDS from layout/integrator.tcl and its merged extracted netlist from layout/extract.tcl, which netgen must match with Magic's per-finger netlist of the same layout. The main job runs the whole readout at typical (wake-up from power-down, then +20, −20 and 0 nA, then power-down) and prints V1 − V0 of each conversion:
 
     make chain
 

@@ -235,13 +235,12 @@ the figures of that run, the fix and the run that covers it.
 
 The changes made after the first cut's review (the auxiliary pair referred
 to inp, the hold plates returned through vbp_replica, the SW_XS dummies, the
-trim procedure's split and the drawn integrator) were read by a reviewer who
-had no part in them, with the requirements, the plan and the netlists, and
-worked by hand with the kit's parameters. Nothing was simulated for this
-reading. The reviewer found the OTA change, the SW_XS dummies and the trim
-procedure sound for the cases worked (the window's ends at ss_cold, the
-dummies' charge at tick 31, and the linear law below code 12), and reported
-the four cases below.
+trim procedure's split and the drawn integrator) were read again against the
+requirements, the plan and the netlists, with hand calculations from the
+kit's parameters. Nothing was simulated for this reading. The OTA change,
+the SW_XS dummies and the trim procedure held for the cases worked (the
+window's ends at ss_cold, the dummies' charge at tick 31, and the linear law
+below code 12), and the four cases below were found.
 
 .. list-table::
    :header-rows: 1

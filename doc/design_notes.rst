@@ -1035,10 +1035,20 @@ corner named.
    is chosen as 22 segments of 22.09 um.
 
 10.7 Offset spread on the merged netlist
-   offset_before_autozero_sigma reads 1001 uV at ss_cold on the merged
+   offset_before_autozero_sigma read 1001 uV at ss_cold on the merged
    extracted netlist against 1555 uV on the schematic. The kit draws its
    mismatch once a subcircuit instance, scaled by 1/sqrt(l w mult), so a
    merged device with mult equal to its count should spread as its fingers
-   do. Whether the per-finger netlist gives the same figure was not run,
-   so the row is listed in signoff/pending as not yet confirmed.
+   do. The offset bench at ss_cold (40 samples, ``-j 2``) on Magic's
+   per-finger netlist in place of the merged one read a sigma of 1427 uV.
+   With 40 samples a sigma is known to about 11%, so the operating point
+   of the core alone (reset closed, az held at 0.8 V, bias cell from its
+   schematic) was then taken over 120 seeds on both netlists at ss_cold:
+   1366 uV on the merged netlist and 1303 uV on the per-finger one, within
+   their sampling error. A pfet_01v8_lvt of w = 10, l = 1 and M = mult = 16
+   spread by 0.84 mV over 60 seeds, against 0.80 mV for 16 separate fingers
+   and 0.86 mV from the kit's coefficient. The merged netlist therefore
+   carries the mismatch of its fingers, and the 40 seeds of the offset row
+   happen to fall low on it. Both probes were scratch decks outside the
+   repository.
 

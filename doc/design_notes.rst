@@ -1052,3 +1052,14 @@ corner named.
    happen to fall low on it. Both probes were scratch decks outside the
    repository.
 
+
+10.8 Trim runs at a lower priority
+   In the clean-clone run of 07a639e the inl runs took 3525 s to 3873 s and
+   ended the sign-off, while the trims and the chain had finished by
+   2809 s. Each trim is one job of the sign-off but keeps three ngspice
+   sessions, so early on the machine carried up to 24 runs on 8 cores and
+   the inl runs got a third of a core each. The trim's sessions now run at
+   niceness 10, so the single-run benches keep their cores and the trims
+   take what is left. A chain at tt with a time step of 0.2 us in place of
+   20 ns was also tried and took 1320 s of CPU against 1355 s, so the
+   chain keeps its step.

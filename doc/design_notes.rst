@@ -300,16 +300,25 @@ through on the schematic.
    of the same code and current is not repeated. Both electrodes at tt took
    23 minutes together while the machine carried a load of about 13.
 
-2.4 First memory record
-   The memory record in doc/records/memory.md was run with the 20 pF
-   electrode on the schematic of the first cut with the SW_XS dummies,
-   before the OTA and hold-plate changes of sections 3 and 4 (``make
-   memory``, 20 pF only; its 1 nF runs were stopped). Each current is held
-   four cycles. After the step from +20 nA to -20 nA the first conversion
-   read 2.8 mV (0.8%) more than the settled ones at ss_cold and 1.0 mV at
-   tt, and the first zero-current conversion after -20 nA read +0.93 mV at
-   ss_cold, which is the plate memory of section 4. The levels of we are
-   those of note 2.2 (about -0.22 mV in the window at +20 nA at tt).
+2.4 Memory record
+   doc/records/memory.md and doc/records/memory_inl.md come from ``make
+   memory`` on the revision that shortened RA to 486 um (10.6), with the
+   integrator core extracted and the other blocks from their schematics.
+   Each current is held four cycles from power-down, +20, -20 and 0 nA,
+   at code 32. With 20 pF every conversion after a step reads within
+   0.2 mV of the settled ones. With 1 nF the first +20 nA conversions read
+   375.1, 386.4, 389.3 and 390.0 mV at tt, that is 3.8%, 0.9% and 0.2%
+   below the settled value, and the settled value is 2.6% below the
+   400.4 mV of 20 pF, as note 2.2 expects. The same tail follows the step
+   to -20 nA and the step to zero: the four zero-current conversions after
+   -20 nA read -13.4, -3.5, -1.0 and -0.34 mV at tt with 1 nF (-15.2 to
+   -0.51 mV at ss_cold), against -0.06 mV to -0.12 mV with 20 pF at every
+   corner. The last zero reading of each run (zero_mv) is therefore the
+   electrode's tail, not an offset. The levels of we are those of note 2.2:
+   in the window -215 uV at tt and -272 uV at ss_cold at +20 nA, in reset
+   -118 uV and -162 uV, and in autozero within 38 uV. The inl bench's order
+   with 1 nF (memory_inl.md) shows each one-cycle conversion pulled toward
+   the last one by the same tail. The inl bench runs with 20 pF.
 
 3. Noise and autozero window
 ----------------------------
@@ -816,6 +825,41 @@ part of the repository.
    took 8 uA of the supply budget (71.6 uA of 75 uA at tt). The rework
    waits for the bias cell's filter to be mended. The buffer bench's later
    start (8.3) and the chain's order parameter (8.4) are kept.
+
+8.7 Filtered follower gate after wake-up, three trials not kept
+   The wake-up bypass of the vgf filter ended 6 us to 10 us after enable,
+   while vg still charged CF with a time constant of about 2 us, so vgf
+   was left 0.4 mV to 0.6 mV short. The bypass switches then pulled it
+   down by another 0.1 mV to 0.2 mV as they opened, and both errors crept
+   back through the 125 us filter during the first conversions. A probe of
+   the bias cell alone, with a pulse train into vbp standing for the
+   plates, gave a first-against-third step of 188, 148 and 293 uV at tt,
+   ss_cold and ff_hot. Three changes of bias.sch were tried, each checked
+   with ``signoff sim signoff/ammeter.toml chain --at repeat=1`` (extracted
+   core, bias schematic):
+
+   * CF at 10 pF and RF1 to RF4 at 3250 um (same corner), and the timer's
+     discharge through three unit devices in series, which ends the bypass
+     21 us to 34 us after enable: -18.3 uV at ff_hot, but 235.9 uV at
+     ss_cold, and the chain at tt with repeat = 1 twice lost the first fall
+     of s1, which was not traced.
+   * The same without the 8 pF on vbp (CD1, CD2): the step after +20 nA at
+     ss_cold fell from about 150 uV to 76 uV, but the +-20 nA steps rose
+     by about 100 uV.
+   * The first with two switch-sized dummies on vgf, driven one inverter
+     after the bypass control: 59.3 uV at ff_hot and 250.7 uV at ss_cold.
+
+   The unchanged cell reads 105.1 uV at ss_cold on the same revision, so
+   the trials trade ss_cold for ff_hot. Each design carries 0.15 mV to
+   0.2 mV in the first conversion at ss_cold that the plate node does not
+   explain, which the old creep of vgf happened to offset. Its source
+   (the electrode's or the integrator's own wake-up) was not found, and the
+   cell was left as it is. In the same runs vgf moved by only 10 uV across
+   the zero-current conversion after +20 nA, so the rest of that step is
+   vbp's own recovery from the replica's dip at tick 39 (8.1), not vgf.
+   Every trial kept bias_settling (1.2 us at worst), the noise row
+   (8.37 pA at ff_hot) and, at tt in the default order, supply_current
+   (64.6 uA) and vbp_memory_zero.
 
 9. OTA, third cut
 -----------------

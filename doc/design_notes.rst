@@ -849,8 +849,9 @@ part of the repository.
    * The first with two switch-sized dummies on vgf, driven one inverter
      after the bypass control: 59.3 uV at ff_hot and 250.7 uV at ss_cold.
 
-   The unchanged cell reads 105.1 uV at ss_cold on the same revision, so
-   the trials trade ss_cold for ff_hot. Each design carries 0.15 mV to
+   The unchanged cell reads -225.4, -123.1 and +105.1 uV at ff_hot, tt
+   and ss_cold on the same revision, so the trials trade ss_cold for
+   ff_hot. Each design carries 0.15 mV to
    0.2 mV in the first conversion at ss_cold that the plate node does not
    explain, which the old creep of vgf happened to offset. Its source
    (the electrode's or the integrator's own wake-up) was not found, and the

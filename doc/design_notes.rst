@@ -711,41 +711,48 @@ come from the extracted layout unless a note says otherwise.
 7. Bench run times
 ------------------
 
-The times below are the wall-clock time of each run, from the run folders
-of one ``make test`` on a clean clone of the revision that put the readout
-on the extracted core, with the trim of 10.4. The machine carried 12 to 16
-runs on its 8 cores for most of it, so they are upper figures. The whole
-sign-off of the readout took 64 minutes, over the 60 minutes aimed at.
+The times below are the wall-clock time of each run, from the start and end
+of its run folder, in one ``.ci/run`` on a clean clone of 87e5ea7 with the
+readout on the extracted core. The whole run took 3161 s (53 minutes), of
+which the readout's sign-off took 3084 s. The trim's sessions ran at
+niceness 10 (10.8). The sign-off keeps eight jobs, and the chain and the
+trims took the first eight, so two inl runs started when the chains ended
+and the third only when the first trim ended.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Extracted core, loaded machine
+     - Start and end, s into the run
+     - Wall time
    * - chain (trtol 1), each corner
-     - 2470 s to 2509 s
-   * - inl, each corner
-     - 3525 s to 3873 s
+     - 56 to 849-864
+     - 793 s to 808 s
+   * - inl, tt and ss_cold
+     - 861-864 to 1898-1916
+     - 1034 s to 1055 s
+   * - inl, ff_hot
+     - 1898 to 3136
+     - 1238 s
    * - trim, 20 pF, each corner
-     - 1783 s to 1801 s
-   * - trim, 1 nF
-     - 1656 s to 2809 s
-   * - buffer
-     - 92 s
-   * - az_range
-     - 30 s to 36 s
-   * - offset, one sample
-     - 16 s or less
-   * - noise, bias, boost_loop, ota_gain
-     - 11 s or less
-   * - loop, az_loop, buffer_loop, cmfb_loop
-     - 2 s or less
+     - 56 to 1938-2055
+     - 1882 s to 1999 s
+   * - trim, 1 nF, tt and ss_cold
+     - 56 to 2837-2893
+     - 2781 s to 2837 s
+   * - trim, 1 nF, ff_hot
+     - 849 to 3126
+     - 2277 s
 
-Alone on the machine, a two-cycle conversion at ss_cold takes 192 s of CPU
-on the schematic and 213 s on the extracted core (10.2), so a cycle costs
-about 100 s and the loaded figures above are two to three times that. The
-chain and inl benches are the longest runs and the next to cut. Schematic
-times on the same revision were not measured.
+The shorter benches were timed in the revision before: buffer 92 s,
+az_range 30 s to 36 s, offset 16 s or less a sample, noise, bias,
+boost_loop and ota_gain 11 s or less, and the loop benches 2 s or less.
+The run stayed under the 60 minutes aimed at, but the 1 nF trims ran over
+30 minutes of wall time each, because their three sessions shared the
+machine with every other run at a lower priority. Alone, a two-cycle
+conversion at ss_cold takes 192 s of CPU on the schematic and 213 s on the
+extracted core (10.2). Schematic times of the whole sign-off were not
+measured.
 
 8. Hold buffer, third cut
 -------------------------

@@ -177,8 +177,12 @@ the figures of that run, the fix and the run that covers it.
        the mean of az.
      - yield of the offset row
      - The auxiliary pair has two pbias units a side and is referred to
-       inp, so az rests at vref in the middle of the output range. The
-       window covers at least 5.1 sigma on each side.
+       inp, so az rests at vref in the middle of the output range. On the
+       extracted core the low end then stopped at -7.5 mV at ff_hot, where
+       az reached the OTA's lowest output, so RA was shortened to 486 um
+       (design note 10.6). The window reads -9.5 mV to +15.0 mV at ff_hot
+       and at least +-10.5 mV elsewhere, 9.6 sigma of the offset row's
+       40 samples and 6.9 sigma of the 1.37 mV found over 120 seeds.
      - az_range (rows autozero_window_low and _high), offset
        (row offset_before_autozero_sigma)
    * - 16
@@ -186,9 +190,11 @@ the figures of that run, the fix and the run that covers it.
        while the first conversion after wake-up was delivered as valid.
      - first conversion after wake-up
      - Not mended. ``make wake`` repeats +20 nA three times after
-       wake-up. The first conversion reads 131 uV more than the third at
-       ss_cold and 205.5 uV less at ff_hot, against 0.2 mV (0.05% of full
-       scale), so ff_hot misses by 5.5 uV and stands in signoff/pending.
+       wake-up. On the extracted core the first conversion reads 225.4 uV
+       less than the third at ff_hot, 123.1 uV less at tt and 105.1 uV more
+       at ss_cold, against 0.2 mV (0.05% of full scale). Three changes of
+       the bias cell's filter met ff_hot but not ss_cold (design note 8.7),
+       so the case stands in signoff/pending with its best figure.
      - ``make wake`` (doc/design_notes.rst, section 5)
    * - 17
      - tt, 1 nF, code 32: we sat about 0.2 mV below its autozero level in

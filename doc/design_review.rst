@@ -210,7 +210,10 @@ the figures of that run, the fix and the run that covers it.
        1 nF trim alone 36 minutes at tt.
      - CI time with extraction
      - The trim's runs of one step are independent and run side by side,
-       each current in its own run (design note 2.3).
+       each current in its own run (design note 2.3), at a lower priority
+       than the single-run benches (10.8). The clean-clone run of 87e5ea7
+       on the extracted core took 53 minutes, but the 1 nF trims ran over
+       30 minutes of wall time each.
      - bench times in the design notes, section 7; design note 6.9
    * - 19
      - Four schematics were written by a program from size tables.

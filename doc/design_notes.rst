@@ -1115,3 +1115,18 @@ corner named.
    take what is left. A chain at tt with a time step of 0.2 us in place of
    20 ns was also tried and took 1320 s of CPU against 1355 s, so the
    chain keeps its step.
+
+10.9 Zero-current conversion over mismatch
+   ``signoff sim benches/records.toml zero --corner tt --samples 10 -j 4``
+   (the zero part of ``make mismatch``, extracted core, the other blocks
+   from their schematics with mismatch) reads the zero-current conversion
+   between -6.32 mV and +1.26 mV, a mean of -3.06 mV and a sigma of
+   2.75 mV, that is up to 316 pA referred to the input
+   (doc/records/mismatch_zero.md). The typical run reads -0.06 mV. The
+   spread is far above the integrator's offset after autozero (about
+   80 uV at 3 sigma), and its mean lies on the side of the replica's offset
+   in shbuf (8.2, design review 25), which reaches V1 - V0 through the
+   dip of vbp at tick 39. It was not traced further. The trim procedure
+   subtracts its own zero-current reading, so the gain after trim does
+   not carry it, but a reading at zero current does, and a chip must
+   subtract a zero-current conversion taken after wake-up.

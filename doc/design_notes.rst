@@ -1130,3 +1130,18 @@ corner named.
    subtracts its own zero-current reading, so the gain after trim does
    not carry it, but a reading at zero current does, and a chip must
    subtract a zero-current conversion taken after wake-up.
+
+10.10 Trim over mismatch
+   ``signoff sim benches/records.toml trim --corner tt --at cel=20p
+   --samples 5 -j 6`` (the trim part of ``make mismatch``, run with more
+   jobs than the Makefile's two so that it ended within the session) picked
+   code 30 in the typical run and in all five samples, with the ideal code
+   between 29.62 and 29.87 (doc/records/mismatch_trim.md). The gain error
+   after trim reads -0.068% to -0.100% in four samples and -1.444% in
+   sample 4, against 0.6%. Sample 4 reads +392.9 mV at +20 nA and
+   -400.5 mV at -20 nA at code 30, where sample 3, with almost the same
+   zero reading (-6.14 mV against -6.27 mV), reads +393.5 mV and -405.9 mV.
+   Its -20 nA conversion is therefore about 5 mV short, an asymmetry that
+   the zero subtraction cannot remove. Its cause was not traced, and the
+   case stands in signoff/pending.
+

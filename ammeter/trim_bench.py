@@ -31,8 +31,7 @@ SIDE_CODES   = (12, 52)
 
 # Each trim runs three ngspice sessions under one job of the sign-off, so
 # the machine carries more runs than cores. At a lower priority the trims
-# fill the cores that the single-run benches (chain, inl) leave idle,
-# instead of slowing the longest of them.
+# take the cores that the single-run benches running beside them leave idle.
 NICENESS = 10
 
 

@@ -306,14 +306,14 @@ through on the schematic.
    integrator core extracted and the other blocks from their schematics.
    Each current is held four cycles from power-down, +20, -20 and 0 nA,
    at code 32. With 20 pF every conversion after a step reads within
-   0.2 mV of the settled ones. With 1 nF the first +20 nA conversions read
+   0.5 mV of the settled ones (the first -20 nA conversion at ss_cold). With 1 nF the first +20 nA conversions read
    375.1, 386.4, 389.3 and 390.0 mV at tt, that is 3.8%, 0.9% and 0.2%
    below the settled value, and the settled value is 2.6% below the
    400.4 mV of 20 pF, as note 2.2 expects. The same tail follows the step
    to -20 nA and the step to zero: the four zero-current conversions after
    -20 nA read -13.4, -3.5, -1.0 and -0.34 mV at tt with 1 nF (-15.2 to
-   -0.51 mV at ss_cold), against -0.06 mV to -0.12 mV with 20 pF at every
-   corner. The last zero reading of each run (zero_mv) is therefore the
+   -0.51 mV at ss_cold), against readings within 0.13 mV of zero with
+   20 pF at every corner. The last zero reading of each run (zero_mv) is therefore the
    electrode's tail, not an offset. The levels of we are those of note 2.2:
    in the window -215 uV at tt and -272 uV at ss_cold at +20 nA, in reset
    -118 uV and -162 uV, and in autozero within 38 uV. The inl bench's order

@@ -163,3 +163,19 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet record and plots, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: transfer plots
+
+SPEC ?= build/signoff/ammeter/spec
+
+# inl and trim conversions from the logs of a whole sign-off
+transfer:
+	$(PYTHON) -m ammeter.transfer $(SPEC) doc/records/transfer.md
+
+# needs matplotlib
+plots:
+	$(PYTHON) doc/plots.py

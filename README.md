@@ -47,6 +47,8 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 
 The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and `make plots` remakes its figures with matplotlib, which the rest of the project does not need.
+
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with XSPICE and its `ivlng` d_cosim shim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.

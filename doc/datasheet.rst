@@ -96,7 +96,7 @@ switch.
        clocks
    * - azi
      - digital in
-     - SW_XS, holds we and the OTA's inverting input on vref
+     - SW_XS, holds we, the OTA's inverting input, on vref
    * - azs
      - digital in
      - SW_AZ, C_OFF tracks the OTA output
@@ -210,7 +210,8 @@ The sequencer's states outside conversion are listed below.
      - Entered
    * - power-down
      - pd, azi
-     - on rst_n low at once, or at the end of the cycle in which en fell
+     - on rst_n low at once, on en low during wake-up at the next tick, or
+       at the end of the cycle in which en fell
    * - wake-up
      - azi, azs
      - on en high, for 10 ticks before tick 0
@@ -255,9 +256,10 @@ current across the whole electrode and 2 pF of pad capacitance on we.
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from one ``.ci/run`` on a clean clone of 87e5ea7
-(``signoff run signoff/ammeter.toml``, the integrator core's figure of
-``signoff run signoff/integrator.toml``). Typ is the tt figure, and Min and
+The figures below come from one ``.ci/run`` on a clean clone of 87e5ea7,
+which ran ``signoff run`` on signoff/ammeter.toml and
+signoff/integrator.toml. The last row comes from the second and every other
+row from the first. Typ is the tt figure, and Min and
 Max are the least and greatest over tt, ss_cold and ff_hot. The bench column
 names the run. Benches that place the integrator core simulate its
 extracted netlist with parallel fingers merged, and every other block runs
@@ -340,8 +342,8 @@ row measures. No figure here comes from the model.
      - 20 at 70 C (stretch)
      - chain
      - extracted core
-   * - Input offset after autozero, mean +- 3 sigma of 40 samples, codes 0
-       and 63
+   * - Input offset after autozero over 40 samples at codes 0 and 63, mean
+       (Typ) and mean +- 3 sigma (Min, Max)
      - -83.8
      - -59.3
      - -37.5
@@ -598,8 +600,8 @@ far more (section 10).
      - -0.338
      - -3.34
 
-The figure below shows the gain of every conversion that these runs read,
-against the drawn law at typical. At code 32 the tt conversion reads 1.3%
+The figure below shows the gain of every conversion that these runs read
+(doc/records/transfer.md), against the drawn law at typical. At code 32 the tt conversion reads 1.3%
 below the law, which the measured codes take up. At ss_cold the fixed
 capacitor and the trim units move by different amounts, so the law alone
 picked code 11 where 13 was needed, and the second measured code corrects

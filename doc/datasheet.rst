@@ -259,9 +259,8 @@ current across the whole electrode and 2 pF of pad capacitance on we.
 The figures below come from one ``.ci/run`` on a clean clone of 87e5ea7,
 which ran ``signoff run`` on signoff/ammeter.toml and
 signoff/integrator.toml. The last row comes from the second and every other
-row from the first. Typ is the tt figure, and Min and
-Max are the least and greatest over tt, ss_cold and ff_hot. The bench column
-names the run. Benches that place the integrator core simulate its
+row from the first. Typ is the tt figure, and Min and Max are the least and
+greatest over tt, ss_cold and ff_hot. The bench column names the run. Benches that place the integrator core simulate its
 extracted netlist with parallel fingers merged, and every other block runs
 from its schematic. The last column gives the netlist of the block that the
 row measures. No figure here comes from the model.
@@ -601,8 +600,8 @@ far more (section 10).
      - -3.34
 
 The figure below shows the gain of every conversion that these runs read
-(doc/records/transfer.md), against the drawn law at typical. At code 32 the tt conversion reads 1.3%
-below the law, which the measured codes take up. At ss_cold the fixed
+(doc/records/transfer.md), against the drawn law at typical. At code 32 the
+tt conversion reads 1.3% below the law, which the measured codes take up. At ss_cold the fixed
 capacitor and the trim units move by different amounts, so the law alone
 picked code 11 where 13 was needed, and the second measured code corrects
 it.

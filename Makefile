@@ -86,6 +86,35 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	iverilog -g2012 -Wall -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 
 # ----------------------------------------------------------------------------
+# Sequencer bench and flow
+# ----------------------------------------------------------------------------
+
+.PHONY: sequencer flow
+
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_WORK    := build/flow
+FLOW_REPORTS := $(FLOW_WORK)/reports/sky130hd/sequencer/base
+FLOW_LOGS    := $(FLOW_WORK)/logs/sky130hd/sequencer/base
+
+sequencer: build/rtl/sequencer_tb.vvp build/rtl/sequencer_reset.vvp
+	vvp -n build/rtl/sequencer_tb.vvp
+	vvp -n build/rtl/sequencer_reset.vvp
+
+build/rtl/sequencer_tb.vvp build/rtl/sequencer_reset.vvp: build/rtl/%.vvp: benches/%.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# Every call starts the flow afresh, so the figures never come from an
+# older netlist or configuration.
+flow:
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) > $(FLOW_WORK)/flow.log 2>&1 || \
+	  { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+	$(PYTHON) -m ammeter.flow_report $(FLOW_REPORTS) $(FLOW_LOGS)
+
+# ----------------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------------
 

@@ -1145,3 +1145,64 @@ corner named.
    the zero subtraction cannot remove. Its cause was not traced, and the
    case stands in signoff/pending.
 
+
+11. Sequencer logic and flow
+----------------------------
+
+The sequencer is signed off by its own testbench and reset test in Icarus
+and by the stock OpenROAD flow, while the readout's benches keep running
+the same RTL through d_cosim. Neither bench found a fault in
+rtl/sequencer.sv, which is unchanged. The testbench's reference model
+follows the phase table, and two cases that the table leaves open follow
+the RTL: en is read at the clock edge that ends tick 149, so en falling and
+rising again within one cycle changes nothing, and en falling during
+wake-up returns the sequencer to power-down at the next edge.
+
+11.1 A state register left out of the reset is not seen
+   A scratch copy of the RTL with valid left out of the reset reads
+   reset_unknowns = 1, so the reset test fails on an unknown output. A copy
+   with the state register left out of the reset reads 0, because Icarus
+   takes the default branch of the case statement for an unknown state and
+   that branch returns POWER_DOWN, so the outputs are known from the first
+   edge. The RTL resets every register, and the blind spot lies in the
+   test alone. Both copies were outside the repository.
+
+11.2 Fast-corner leakage in the flow's power report
+   The flow's finish report gives 19.4 nW of leakage at the fast corner
+   (ff_n40C_1v95), 18.5 nW of it in the flip-flops. OpenSTA with that
+   Liberty file alone, on the same routed netlist and SPEF, gives 1.26 nW
+   (0.36 nW in the flip-flops). The slow corner agrees exactly at 931 nW,
+   and so does the total power at both corners. The cause was not traced.
+   ammeter/flow_report.py prints the leakage of the slow corner only.
+
+11.3 Sequencer supply in power-down
+   The chain bench's ipd_ua is the analog supply alone, because the
+   sequencer runs in Icarus. With the 1 MHz clock still running in
+   power-down and en and rst_n static, one-corner OpenSTA runs on the
+   routed netlist with its SPEF (outside CI) give the sequencer's own power
+   in the table below.
+
+   ============== ========== =========
+   Liberty        Total      Leakage
+   ============== ========== =========
+   tt_025C_1v80   1.39 uW    0.7 nW
+   ss_100C_1v60   2.02 uW    939 nW
+   ff_100C_1v95   3.45 uW    1.78 uW
+   ============== ========== =========
+
+   At ff_100C_1v95 that is 1.77 uA from 1.95 V. The kit has no Liberty
+   view at 70 C, the temperature of the power-down row, and whether that
+   row includes the sequencer's supply is not settled. Stopping the clock
+   in power-down would leave the leakage alone.
+
+11.4 The faults check runs the whole specification
+   ``signoff run signoff/ammeter.toml --only faults`` first runs every row
+   of the specification on a clean copy of the project (the chain at three
+   corners and the trim among them), not only the rows that the faults
+   name, so it runs every analog bench. The run was stopped after
+   10 minutes. Its patched run of sequencer_s1_late had already finished
+   with sequencer_bench at 6836 failures (with an earlier set of random
+   seeds). ``signoff sim signoff/ammeter.toml sequencer`` on a patched copy
+   reads failures = 6656 and reset_unknowns = 0, the first of them at
+   tick 143 of the first cycle, and the bench reports s1 falling 101 clock
+   periods after s0.

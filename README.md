@@ -45,7 +45,19 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 84.1 dB (ff_hot), pending after three attempts | OTA schematic |
 | Zero-input error at 70 °C (stretch) | 20 pA | 2.4 pA | extracted |
 
-The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
+The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model comes in a later stage and stands in signoff/pending.
+
+The sequencer is signed off as logic. Its testbench checks every output at every tick against a reference model of the phase table, through wake-up, en falling, rst_n at any time and 600,000 ticks of random en and rst_n from three fixed seeds. The reset test counts outputs that read x or z after rst_n falls. The stock OpenROAD flow places and routes it on sky130hd and times it at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate. The table below gives the figures of `signoff sim signoff/ammeter.toml sequencer` (RTL in Icarus) and `signoff sim signoff/ammeter.toml flow` (routed netlist, 1 MHz clock); no analog corner applies to either.
+
+| Row | Limit | Value | Run |
+|---|---|---|---|
+| Testbench failures | 0 | 0 | sequencer |
+| Outputs unknown after reset | 0 | 0 | sequencer |
+| Routing DRC, antenna, slew, capacitance, fanout, setup and hold violations | 0 | 0 | flow |
+| Worst setup slack, both corners | 0 ns | 795.5 ns | flow |
+| Worst hold slack, both corners | 0 ns | 0.106 ns (fast) | flow |
+| Leakage at ss_100C_1v60 | none | 931 nW | flow |
+| Power at 1 MHz, OpenSTA's default activity | none | 2.51 uW (slow), 2.34 uW (fast) | flow |
 
 ## Use
 
@@ -58,6 +70,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with XS
 The tests run the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ (signoff/ammeter.toml for the readout, signoff/integrator.toml for the drawn integrator's drc, lvs and pex):
 
     make test
+
+The sequencer's benches also run alone. `make sequencer` runs the testbench and the reset test in Icarus (about 10 s). `make flow` takes the sequencer through OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow unless set) with OpenROAD and Yosys, from scratch in build/flow on every call, and prints the figures from the flow's final reports (about 80 s on two cores).
 
 The targets below run outside CI and write their tables into doc/records. Each takes tens of minutes on 8 cores.
 
@@ -79,6 +93,7 @@ The directories of the project are listed below.
 | layout | Magic Tcl script of the integrator core, and its plot |
 | spice | integrator, hold buffer and readout levels in SPICE |
 | rtl | sequencer in SystemVerilog |
+| flow | OpenROAD flow configuration and timing constraints of the sequencer |
 | benches | ngspice testbenches, the sequencer's d_cosim wrapper, and the configurations of the records outside CI |
 | ammeter | Python measurement code (trim procedure, INL, noise, records) |
 | signoff | sign-off configuration, locked limits and the pending list |

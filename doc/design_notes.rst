@@ -1156,7 +1156,9 @@ rtl/sequencer.sv, which is unchanged. The testbench's reference model
 follows the phase table, and two cases that the table leaves open follow
 the RTL: en is read at the clock edge that ends tick 149, so en falling and
 rising again within one cycle changes nothing, and en falling during
-wake-up returns the sequencer to power-down at the next edge.
+wake-up returns the sequencer to power-down at the next edge. Outside CI,
+the flow's routed netlist (6_final.v) with the kit's functional cell
+models in Icarus also reads failures = 0 and reset_unknowns = 0.
 
 11.1 A state register left out of the reset is not seen
    A scratch copy of the RTL with valid left out of the reset reads

@@ -40,11 +40,11 @@ C {lab_pin.sym} -20 20 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 20 50 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 20 0 1 {name=l16 lab=vss}
 T {same as M3A} 60 10 0 0 0.2 0.2 {}
-T {folding sources at 1.5 uA} 500 -480 0 0 0.25 0.25 {}
+T {folding sources at 2 uA} 500 -480 0 0 0.25 0.25 {}
 T {Sources and sinks are kept far below the input gm,} 500 -460 0 0 0.25 0.25 {}
 T {because their current noise reaches the output unattenuated.} 500 -440 0 0 0.25 0.25 {}
-T {The falling output slews at the sink current, so 0.5 uA} 500 160 0 0 0.25 0.25 {}
-T {moves 0.2 V on 6 pF in about 2.5 us, inside the 5.7 us before valid.} 500 180 0 0 0.25 0.25 {}
+T {The sink carries the fold less half the tail, and slewing follows it.} 500 160 0 0 0.25 0.25 {}
+T {At 0.5 uA the tail mismatch of one sample halved it, so a whole unit is kept.} 500 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -360 0 0 {name=M22 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -390 0 1 {name=l17 lab=pg}
 C {lab_pin.sym} 480 -360 0 0 {name=l18 lab=nbias}
@@ -57,18 +57,18 @@ C {lab_pin.sym} 480 -220 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 520 -190 0 1 {name=l23 lab=pg}
 C {lab_pin.sym} 520 -220 0 1 {name=l24 lab=vdd}
 T {eight fingers of 0.125 uA} 560 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -80 0 0 {name=M4 W=6 L=16 nf=12 mult=1 ad=0.87 as=1.015 pd=9.48 ps=11.06 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -80 0 0 {name=M4 W=8 L=16 nf=16 mult=1 ad=1.16 as=1.305 pd=12.64 ps=14.22 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -110 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 480 -80 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 520 -50 0 1 {name=l27 lab=f1}
 C {lab_pin.sym} 520 -80 0 1 {name=l28 lab=vdd}
-T {twelve fingers of M23} 560 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 60 0 0 {name=M5 W=6 L=16 nf=12 mult=1 ad=0.87 as=1.015 pd=9.48 ps=11.06 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sixteen fingers of M23} 560 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 60 0 0 {name=M5 W=8 L=16 nf=16 mult=1 ad=1.16 as=1.305 pd=12.64 ps=14.22 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 480 60 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 520 90 0 1 {name=l31 lab=f2}
 C {lab_pin.sym} 520 60 0 1 {name=l32 lab=vdd}
-T {twelve fingers of M23} 560 50 0 0 0.2 0.2 {}
+T {sixteen fingers of M23} 560 50 0 0 0.2 0.2 {}
 T {cascodes at 0.5 uA} 1000 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M6 W=5 L=0.5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l33 lab=f1}
@@ -94,14 +94,14 @@ C {lab_pin.sym} 980 20 0 0 {name=l46 lab=vcn}
 C {lab_pin.sym} 1020 50 0 1 {name=l47 lab=n2}
 C {lab_pin.sym} 1020 20 0 1 {name=l48 lab=vss}
 T {same as M8} 1060 10 0 0 0.2 0.2 {}
-T {sinks at 0.5 uA, gate from the CMFB} 1500 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=M10 W=0.84 L=16 nf=2 mult=1 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sinks at 1 uA, gate from the CMFB} 1500 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=M10 W=1.68 L=16 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l49 lab=n1}
 C {lab_pin.sym} 1480 -400 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 1520 -370 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1520 -400 0 1 {name=l52 lab=vss}
-T {narrow and long for low gm, fingers as M21} 1560 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -260 0 0 {name=M11 W=0.84 L=16 nf=2 mult=1 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long for low gm, twice the width of the 0.5 uA cut to keep its headroom} 1560 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -260 0 0 {name=M11 W=1.68 L=16 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -290 0 1 {name=l53 lab=n2}
 C {lab_pin.sym} 1480 -260 0 0 {name=l54 lab=cmc}
 C {lab_pin.sym} 1520 -230 0 1 {name=l55 lab=vss}
@@ -136,7 +136,7 @@ T {long diode leaves M10 about 0.35 V} 2060 30 0 0 0.2 0.2 {}
 T {replica of one side at full scale} 2500 -480 0 0 0.25 0.25 {}
 T {Its diode gives the sink gate for outputs at vcm (cmref).} 2500 -460 0 0 0.25 0.25 {}
 T {The inputs split across inp and inn, so the tail follows the input common mode.} 2500 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -360 0 0 {name=M16 W=6 L=16 nf=12 mult=1 ad=0.87 as=1.015 pd=9.48 ps=11.06 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -360 0 0 {name=M16 W=8 L=16 nf=16 mult=1 ad=1.16 as=1.305 pd=12.64 ps=14.22 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -390 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2480 -360 0 0 {name=l74 lab=pg}
 C {lab_pin.sym} 2520 -330 0 1 {name=l75 lab=fr}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 2480 200 0 0 {name=l90 lab=nbias}
 C {lab_pin.sym} 2520 230 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2520 200 0 1 {name=l92 lab=vss}
 T {as M3A} 2560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 340 0 0 {name=M21 W=0.84 L=16 nf=2 mult=1 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 340 0 0 {name=M21 W=1.68 L=16 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 310 0 1 {name=l93 lab=cmref}
 C {lab_pin.sym} 2480 340 0 0 {name=l94 lab=cmref}
 C {lab_pin.sym} 2520 370 0 1 {name=l95 lab=vss}

@@ -1145,6 +1145,50 @@ corner named.
    the zero subtraction cannot remove. Its cause was not traced, and the
    case stands in signoff/pending.
 
+10.11 Hold buffer slewing over mismatch
+   A copy of the chain deck held at -20 nA at code 30 with the buffer's
+   nodes saved (``signoff sim`` of that deck at tt, samples 1 to 4, extracted
+   core) showed the cause of 10.10. In sample 4 the integrator's V1 - V0
+   was the same as in sample 3 to within 0.1 mV, but the hold buffer was
+   still slewing when the result was read. Its differential output moved
+   at about 71 mV/us against 124 mV/us in sample 3, and reached its final
+   value about 7 us after hold rose, where the read comes at about 5.8 us.
+   Both outputs slewed at the same reduced rate, so the limit was the
+   sink current that the CMFB leaves. The sinks of fd_ota carry the fold
+   current less half the tail (1.5 uA less 1 uA), and a tail a few percent
+   high from mismatch takes a large share of that 0.5 uA. The same
+   difference set the buffer's output common mode, which spread with a
+   sigma of 23 mV over 10 mismatch samples of the buffer bench at tt and
+   left the 25 mV band in three of them.
+
+   The folding sources now carry 2 uA (16 fingers of the mirror unit) and
+   the sinks (M10, M11 and the replica's M21) are twice as wide, so they
+   carry 1 uA at their former headroom. In the same probe sample 4 settles
+   within 4 us and reads -405.96 mV, against -405.94 mV in sample 3. The
+   buffer bench reads a common-mode error of 5.3, 7.0 and 6.2 mV at tt,
+   ss_cold and ff_hot (was -7.4, 10.8 and -10.5 mV) and at most 9.7 mV at the
+   three crossings. Over 10 mismatch samples at tt the common mode stays
+   within 17 mV, with a sigma of 13.2 mV (was 23.4 mV). The buffer's noise rises from 2.47 pA to
+   2.70 pA at tt, which moves the noise row from 7.55 pA to 7.63 pA
+   (8.44 pA to 8.52 pA at ff_hot). The buffer draws 17.2 uA at tt
+   instead of 15.8 uA. The buffer and common-mode loops keep about 89
+   degrees of phase margin at every corner.
+
+10.12 Zero-current reading over mismatch
+   In the probe of 10.11 the integrator's V1 - V0 differs by less than
+   0.1 mV between the four samples, vbp moves by about 0.5 mV between V0
+   and V1 in each, and the output's error equals the hold buffer's input
+   difference in hold (0.06, 4.7, 5.8 and 5.9 mV in samples 1 to 4). The
+   spread of the zero-current conversion in 10.9 is therefore the offset
+   of the hold buffer, which the flip-around circuit passes to the output
+   at unity, and not the replica. The buffer bench over 10 samples at tt
+   gives the same sigma (2.4 mV). Cancelling it would need the buffer to
+   sample its own offset with the plates, which moves its input common
+   mode down by vbp - vcm (about 0.13 V) and leaves too little headroom for
+   the input pair at 1.62 V. The readout's zero reading is therefore a
+   stated offset of the product, and a chip subtracts a zero-current
+   conversion, as the trim procedure does.
+
 
 11. Sequencer logic and flow
 ----------------------------

@@ -757,8 +757,22 @@ so the first autozero lasts 40 ticks and we never leaves vref. The bias
 settles within 0.72 us and the first valid comes 159.95 us after en at
 every corner. The first conversion after wake-up reads up to 225 uV from
 the later ones (section 7.2). Power-down draws at most 0.16 uA at ff_hot,
-1.98 V and 70 C. The sequencer's leakage comes from the stock OpenROAD
-flow, which is still to be merged and will be given here.
+1.98 V and 70 C on the analog supply alone. The sequencer is placed
+beside it and keeps its 1 MHz clock in power-down. OpenSTA on its routed
+netlist (stock OpenROAD flow, default switching activity, outside CI) gives
+the sequencer's own supply in the table below. The kit has no Liberty view
+at 70 C, so the fast figure is taken at 100 C.
+
+========================= ========== =========== ==========
+Liberty                   Total      Leakage     Current
+========================= ========== =========== ==========
+tt, 1.80 V, 25 C          1.39 uW    0.7 nW      0.77 uA
+ss, 1.60 V, 100 C         2.02 uW    939 nW      1.26 uA
+ff, 1.95 V, 100 C         3.45 uW    1.78 uW     1.77 uA
+========================= ========== =========== ==========
+
+Nearly all of it is the clock. A chip that stops clk while en is low
+leaves the leakage alone, which is below 1 nW at tt.
 
 9. Layout
 ---------
@@ -853,10 +867,6 @@ row stands there.
      - 1%
      - not measured
      - the model is still to be merged
-   * - Sequencer bench, reset test and flow
-     - no failure, no violation, no negative slack
-     - not measured
-     - still to be merged
 
 A chip must subtract a zero-current conversion taken after wake-up, because
 the spread over mismatch of the zero-current conversion is far larger than
@@ -871,5 +881,34 @@ its figures are still to be merged, and will replace this section.
 12. Sequencer verification
 --------------------------
 
-The sequencer's self-checking bench, its reset test and its stock OpenROAD
-flow are still to be merged, and will replace this section.
+The sequencer (rtl/sequencer.sv) is signed off as logic by the three runs
+below, benches of signoff/ammeter.toml. The figures are from
+``signoff sim signoff/ammeter.toml sequencer`` and ``... flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Bench
+     - What it runs
+     - Figure
+   * - sequencer
+     - benches/sequencer_tb.sv in Icarus against a reference model of the
+       phase table of section 3, every tick of a cycle, wake-up, en falling
+       mid-cycle, rst_n at several ticks, valid only after a whole
+       conversion, and 600,000 ticks of random en and rst_n from three
+       fixed seeds
+     - failures = 0
+   * - sequencer
+     - benches/sequencer_reset.sv in Icarus, outputs unknown after reset
+     - reset_unknowns = 0
+   * - flow
+     - the stock OpenROAD flow for sky130hd (flow/config.mk), slow
+       (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a
+       5% derate
+     - 0 violations, setup slack 795.5 ns, hold slack 0.106 ns
+
+The planted slip tests/faults/sequencer_s1_late.patch, which lets s1 fall
+one tick late, makes the testbench fail. The flow's routed netlist also
+passes the testbench and the reset test with the kit's functional cell
+models (outside CI).

@@ -1174,6 +1174,11 @@ corner named.
    instead of 15.8 uA. The buffer and common-mode loops keep about 89
    degrees of phase margin at every corner.
 
+   ``make mismatch`` was run again after the change (trim at tt over the
+   same five samples, extracted core). Every sample picks code 30, and the
+   gain error after trim reads -0.074% to -0.106%, sample 4 -0.105%
+   (doc/records/mismatch_trim.md).
+
 10.12 Zero-current reading over mismatch
    In the probe of 10.11 the integrator's V1 - V0 differs by less than
    0.1 mV between the four samples, vbp moves by about 0.5 mV between V0
@@ -1188,6 +1193,9 @@ corner named.
    the input pair at 1.62 V. The readout's zero reading is therefore a
    stated offset of the product, and a chip subtracts a zero-current
    conversion, as the trim procedure does.
+   ``make mismatch`` after the change of 10.11 reads the zero-current
+   conversion between -6.34 mV and +1.27 mV over the same ten samples,
+   with a mean of -3.07 mV and a sigma of 2.77 mV, as before.
 
 
 11. Sequencer logic and flow

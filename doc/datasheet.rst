@@ -850,15 +850,6 @@ row stands there.
      - about 150 uV at ss_cold, 67 uV in a rework not kept
      - chain with order 1, schematic of an earlier revision, three
        attempts
-   * - Gain error after trim over mismatch
-     - 0.6%
-     - -1.444% in one of five samples at tt, -0.068% to -0.100% in the
-       others
-     - make mismatch, extracted core, cause not traced
-   * - Zero-current conversion over mismatch
-     - none
-     - -6.32 mV to +1.26 mV over ten samples at tt (up to 316 pA)
-     - make mismatch, extracted core, not traced
    * - Noise, stretch
      - 6 pA
      - 6.82 pA at ss_cold, 8.44 pA at ff_hot
@@ -868,9 +859,13 @@ row stands there.
      - not measured
      - the model is still to be merged
 
-A chip must subtract a zero-current conversion taken after wake-up, because
-the spread over mismatch of the zero-current conversion is far larger than
-the integrator's offset after autozero.
+Over five mismatch samples at tt (make mismatch, extracted core) the trim
+picks code 30 in each, and the gain error after trim reads -0.074% to
+-0.106%. The zero-current conversion over ten samples reads -6.34 mV to
++1.27 mV, a sigma of 2.77 mV (139 pA at the input). It is the hold buffer's
+own offset, which the flip-around circuit passes to the output, so a chip
+must subtract a zero-current conversion taken after wake-up, as the trim
+procedure does.
 
 11. Model
 ---------

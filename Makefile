@@ -12,6 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells rtl layout pex plot chain wake test unit signoff clean memory mismatch crossings
+.PHONY: model-records model-1n kernel
 
 all: cells rtl layout pex
 
@@ -160,6 +161,36 @@ crossings: all
 	done
 	$(PYTHON) -m ammeter.records rows doc/records/crossings.md \
 	  $(CROSSING_BENCHES:%=build/records/crossings_%.md)
+
+# ----------------------------------------------------------------------------
+# Model records outside CI, tables in doc/records
+# ----------------------------------------------------------------------------
+
+MODEL_RUN     := $(SIMS)/ammeter.sim.model/spec/model/tt
+STEP_MODEL    := $(shell echo conversion_{1..8}_{model,transistor,difference}_mv | tr ' ' ',')
+KERNEL_FIGURES := kernel_count,kernel_mean_mv,kernel_spread_mv,kernel_model_mv,kernel_ratio,kernel_ratio_sampling_pct
+
+# the model alone, with the parameters of the model bench at tt
+model-records: all
+	@mkdir -p build/records
+	signoff sim signoff/ammeter.toml model --corner tt > build/records/model_tt.txt
+	cp $(MODEL_RUN)/parameters.json build/records/model_tt.json
+	$(PYTHON) -m ammeter.model_records build/records/model_tt.json doc/records/model.md
+
+# model against transistors with the 1 nF electrode, at tt
+model-1n: all
+	@mkdir -p build/records
+	signoff sim $(RECORDS) model_1n --corner tt > build/records/model-1n.txt
+	cp $(SIMS)/records.sim.model_1n/spec/model_1n/tt/command.log build/records/model-1n_tt.log
+	$(PYTHON) -m ammeter.records figures:$(STEP_MODEL),settled_model_mv,agreement_pct \
+	  doc/records/model-1n.md build/records/model-1n_tt.log
+
+# 30 conversions under a seeded white current noise, at tt
+kernel: all
+	@mkdir -p build/records
+	signoff sim $(RECORDS) kernel --corner tt > build/records/kernel.txt
+	cp $(SIMS)/records.sim.kernel/spec/kernel/tt/command.log build/records/kernel_tt.log
+	$(PYTHON) -m ammeter.records figures:$(KERNEL_FIGURES) doc/records/kernel.md build/records/kernel_tt.log
 
 clean:
 	rm -rf build

@@ -1145,3 +1145,117 @@ corner named.
    the zero subtraction cannot remove. Its cause was not traced, and the
    case stands in signoff/pending.
 
+
+11. Model of the readout
+------------------------
+
+ammeter/model.py gives V1 - V0 as T / C_F(code) through the buffer, plus
+the charge that C_dl draws through R while we moves between its autozero,
+reset and window levels. Its noise per sample is the electrode's current
+density and the OTA's voltage density across the admittance at we, both
+weighted by the window average, plus kT/C of both hold capacitors, kT/C of
+C_OFF divided by the auxiliary ratio squared, and the plate node's change
+between V0 and V1. The model bench (``signoff sim signoff/ammeter.toml
+model --corner C``) takes every parameter from block runs at the corner in
+hand on the extracted core: C_F at codes 0, 63 and 32 from AC, the hold
+and C_OFF capacitors at their drawn sizes, the auxiliary ratio, the
+buffer's flip-around gain, the OTA's density and noise gain from .noise
+and AC, and the levels of we from a 201 us run of the integrator. Beside
+them it converts +10 nA at code 32 on the whole readout with the 20 pF
+electrode and reads the second conversion after wake-up.
+
+The figures of the last run at each corner are listed below. The noise
+leaves out the hold buffer's own noise and the CMFB, which the noise
+bench adds (2.5 pA and 0.4 pA at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V1 - V0, model
+     - 197.08 mV
+     - 174.79 mV
+     - 223.85 mV
+   * - V1 - V0, transistors
+     - 197.19 mV
+     - 174.68 mV
+     - 223.98 mV
+   * - agreement_pct
+     - 0.056%
+     - 0.063%
+     - 0.059%
+   * - C_F at code 0, trim unit
+     - 4.054 pF, 31.78 fF
+     - 4.538 pF, 36.88 fF
+     - 3.595 pF, 27.19 fF
+   * - offset after autozero
+     - -60.2 uV
+     - -55.6 uV
+     - -60.6 uV
+   * - noise_pa (model, 20 pF)
+     - 7.39 pA
+     - 7.03 pA
+     - 7.74 pA
+   * - CPU time of the bench
+     - 4 min 22 s
+     - 4 min 25 s
+     - not timed (275 s of wall time)
+
+The law through codes 0 and 63 gives C_F at code 32 within 0.022% of its
+own AC run at every corner, and the buffer's gain is 0.9998. The levels of
+we in the transistor conversion agree with the integrator run within 3 uV
+in autozero and reset at every corner, and within 3 uV in the window at tt
+and ff_hot and 18 uV at ss_cold. With 20 pF the electrode's memory moves
+V1 - V0 by only -0.07 mV, so the agreement rests on C_F. The model's
+``make model-records`` tables are in doc/records/model.md.
+
+11.1 Hold probe carried the plate node's noise
+   The OTA's density was first referred to its input from the .noise
+   across C_H1, as the noise bench probes. That density also held the
+   noise of vbp, 176 nV/rtHz at 1 kHz at tt against 77 nV/rtHz referred
+   from out, and the model then multiplied it by the admittance at we as
+   if vbp's noise grew with C_dl. The OTA's density is now referred from
+   out, and the density of vbp is weighted by the difference kernel into
+   plate_v2, which V1 - V0 carries directly. At tt the two read 4.93 pA
+   and 2.88 pA, 5.71 pA together against the noise bench's integrator part
+   of 5.65 pA.
+
+11.2 Noise gain faster than one pole
+   The noise gain from the OTA's input to C_H1 falls to 0.74 of its ideal
+   value at 1 MHz and 0.60 at 3.2 MHz at tt, so no 3 dB point gives the
+   right noise. The bench takes the noise-equivalent bandwidth of the
+   measured over the ideal gain (1.34 MHz at tt, 0.75 MHz at ss_cold) and
+   the model puts one pole there. The input capacitance was first to be
+   solved between the electrode's corner (80 kHz) and the loop's, and no
+   band was left between them. It is solved on the plateau from 1 kHz to
+   8 kHz, which gives 1.09 pF at tt.
+
+11.3 Offset read across the hold-plate precharge
+   The integrator run first read the zero-current level of we over ticks
+   37 to 39, where the precharge at tick 38 and the hold plates at tick 39
+   kick we by up to +0.3 mV, and read +49 uV. It reads ticks 35 to 37 now,
+   -60.2 uV at tt, which the offset bench's nominal run (code 32, no
+   mismatch) confirms with -60.4 uV. ``meas`` takes no two-node voltage
+   such as v(we,vref), so the run takes the difference with ``let`` first.
+
+11.4 Offset against the memory record
+   The levels of we at 10 nA hold about -58 uV of zero-current offset in
+   reset and the window, in the integrator run and in the whole readout
+   alike. The memory record (2.4) gives levels almost symmetric about zero
+   at +20 nA and -20 nA, which would mean no such offset. The difference
+   was not traced. With 1 nF the model turns that offset into a
+   zero-current reading that starts at -6.65 mV after wake-up and settles
+   at -2.28 mV at tt. Its conversions 2 to 4 read -3.26, -2.50 and
+   -2.33 mV, where the trim's zero-current run with 1 nF read -3.2, -2.5
+   and -2.1 mV (10.5), so that run carried the same offset.
+
+11.5 Planted fault
+   tests/faults/vbp_filter_cap.patch draws the vg filter's CF 5 um square
+   in place of 50 um. The corner of the filter moves from about 1 kHz to
+   about 100 kHz, and the noise bench reads 11.4 pA, 10.2 pA and 12.9 pA at
+   tt, ss_cold and ff_hot, so the noise row fails. The model's plate part
+   rises from 2.88 pA to 9.31 pA at tt and noise_pa from 7.39 pA to
+   11.5 pA (block runs of the bench on the patched copy).

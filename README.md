@@ -44,8 +44,12 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Offset before autozero, sigma | 1600 uV (project) | 1003 uV (ss_cold, 40 samples); 1366 uV over 120 seeds outside CI (design note 10.7) | extracted |
 | OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 84.1 dB (ff_hot), pending after three attempts | OTA schematic |
 | Zero-input error at 70 °C (stretch) | 20 pA | 2.4 pA | extracted |
+| Model against transistors, V1 − V0 at 10 nA, code 32, 20 pF | 1% | 0.063% (ss_cold) | extracted (model parameters from its block runs) |
+| Model noise per sample, 20 pF, without the hold buffer and CMFB | none | 7.74 pA (ff_hot) | model (parameters from the extracted core) |
 
-The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The model, the sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
+The two model rows come from single `signoff sim signoff/ammeter.toml model --corner C` runs at each corner with the bench of commit c757292, not from that `.ci/run`.
+
+The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 
 ## Use
 
@@ -68,6 +72,9 @@ The targets below run outside CI and write their tables into doc/records. Each t
 | `make crossings` | each block's shortest bench at the three corners and at ff with 1.62 V and 70 °C, ss with low passives and ff with high passives |
 | `make wake` | +20 nA in all three conversions after wake-up, at every corner |
 | `make plot` | doc/integrator_layout.png from the GDS |
+| `make model-records` | the model bench at tt, then from the model alone the noise over C_dl from 10 pF to 10 nF, INL over 41 single-cycle currents and the gain of every trim code |
+| `make model-1n` | model against transistors with the 1 nF electrode at tt, four conversions at zero and four at 10 nA |
+| `make kernel` | 30 conversions at tt under a seeded white current noise of 2e-24 A²/Hz, their spread against the model's sqrt(S/2T) |
 
 ## Layout of the repository
 
@@ -80,7 +87,7 @@ The directories of the project are listed below.
 | spice | integrator, hold buffer and readout levels in SPICE |
 | rtl | sequencer in SystemVerilog |
 | benches | ngspice testbenches, the sequencer's d_cosim wrapper, and the configurations of the records outside CI |
-| ammeter | Python measurement code (trim procedure, INL, noise, records) |
+| ammeter | Python measurement code (trim procedure, INL, noise, records) and the model of the readout |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | unit tests, test cases and planted faults |
 | doc | design review, design notes, records of the runs outside CI, layout plot |

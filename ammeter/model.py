@@ -131,18 +131,18 @@ class Model:
     def __init__(self, parameters):
         if not isinstance(parameters, Parameters):
             parameters = Parameters.from_mapping(parameters)
-        self.p = parameters
+        self.parameters = parameters
 
     # ---- gain and trim law ------------------------------------------------
 
     def feedback_f(self, code):
         if not 0 <= code < trim.CODES:
             raise ModelError(f"code {code} outside 0..{trim.CODES - 1}")
-        return self.p.feedback_fixed_f + self.p.feedback_unit_f * code
+        return self.parameters.feedback_fixed_f + self.parameters.feedback_unit_f * code
 
     def ideal_gain_ohm(self, code):
         """T / C_F(code) through the buffer, without the electrode's memory."""
-        return self.p.window_s / self.feedback_f(code) * self.p.buffer_gain
+        return self.parameters.window_s / self.feedback_f(code) * self.parameters.buffer_gain
 
     def settled_gain_ohm(self, code, current_a=10e-9):
         """Slope of the settled conversion between zero and `current_a`."""
@@ -155,14 +155,14 @@ class Model:
     # ---- electrode memory -------------------------------------------------
 
     def time_constant_s(self):
-        return self.p.electrode_ohm * self.p.double_layer_f
+        return self.parameters.electrode_ohm * self.parameters.double_layer_f
 
     def levels(self, current_a):
         """we against vref in each phase, volts."""
         return {
-            "autozero": self.p.autozero_ohm * current_a,
-            "reset": self.p.offset_v + self.p.reset_ohm * current_a,
-            "window": self.p.offset_v + self.p.window_ohm * current_a,
+            "autozero": self.parameters.autozero_ohm * current_a,
+            "reset": self.parameters.offset_v + self.parameters.reset_ohm * current_a,
+            "window": self.parameters.offset_v + self.parameters.window_ohm * current_a,
         }
 
     def cycle(self, state, current_a, previous_a):
@@ -197,8 +197,8 @@ class Model:
         The OTA supplies the signal and the double layer's charging current
         through C_F, and we sits at one level in the whole window.
         """
-        charge = current_a * self.p.window_s + self.p.double_layer_f * (state_v1 - state_v0)
-        return charge / self.feedback_f(code) * self.p.buffer_gain
+        charge = current_a * self.parameters.window_s + self.parameters.double_layer_f * (state_v1 - state_v0)
+        return charge / self.feedback_f(code) * self.parameters.buffer_gain
 
     def conversions(self, currents_a, code, state=0.0, previous_a=None):
         """V1 - V0 of one conversion per current, from a state at tick 0."""
@@ -235,41 +235,44 @@ class Model:
 
     def electrode_admittance(self, frequency):
         omega = 2.0 * math.pi * frequency
-        return 1.0 / complex(self.p.electrode_ohm, -1.0 / (omega * self.p.double_layer_f))
+        return 1.0 / complex(self.parameters.electrode_ohm, -1.0 / (omega * self.parameters.double_layer_f))
 
     def electrode_density(self, frequency):
         """4kT Re(Y) of the series R and C_dl, one-sided, A^2/Hz."""
-        reactance = 1.0 / (2.0 * math.pi * frequency * self.p.double_layer_f)
-        kelvin = self.p.temperature_c + 273.15
-        resistance = self.p.electrode_ohm
+        reactance = 1.0 / (2.0 * math.pi * frequency * self.parameters.double_layer_f)
+        kelvin = self.parameters.temperature_c + 273.15
+        resistance = self.parameters.electrode_ohm
         return 4.0 * noise.BOLTZMANN * kelvin * resistance / (resistance**2 + reactance**2)
 
     def voltage_density(self, frequency):
-        return self.p.white_v2 + self.p.flicker_v2 / frequency
+        return self.parameters.white_v2 + self.parameters.flicker_v2 / frequency
 
     def amplifier_density(self, frequency, code):
         """OTA voltage noise driving the admittance at we, band-limited by the loop."""
         omega = 2.0 * math.pi * frequency
-        fixed = self.p.pad_f + self.p.input_f + self.feedback_f(code)
+        fixed = self.parameters.pad_f + self.parameters.input_f + self.feedback_f(code)
         admittance = self.electrode_admittance(frequency) + 1j * omega * fixed
-        band = 1.0 / (1.0 + (frequency / self.p.bandwidth_hz) ** 2)
+        band = 1.0 / (1.0 + (frequency / self.parameters.bandwidth_hz) ** 2)
         return self.voltage_density(frequency) * abs(admittance) ** 2 * band
 
     def noise_parts(self, code):
         """Variance per sample of each term, referred to the input, A^2."""
-        window = self.p.window_s
+        values = self.parameters
+        window = values.window_s
         to_input = (self.feedback_f(code) / window) ** 2
+        hold = noise.sampled_ktc(values.hold_f, values.temperature_c)
+        offset = noise.sampled_ktc(values.offset_f, values.temperature_c) / values.aux_ratio**2
 
         def average(density):
             return noise.average_variance(GRID_HZ, [density(f) for f in GRID_HZ], window)
 
         return {
             "electrode": average(self.electrode_density),
-            "current": average(lambda f: self.p.current_noise_a2),
+            "current": average(lambda f: values.current_noise_a2),
             "amplifier": average(lambda f: self.amplifier_density(f, code)),
-            "hold": 2.0 * noise.sampled_ktc(self.p.hold_f, self.p.temperature_c) * to_input,
-            "offset": noise.sampled_ktc(self.p.offset_f, self.p.temperature_c) / self.p.aux_ratio**2 * to_input,
-            "plate": self.p.plate_v2 * to_input,
+            "hold": 2.0 * hold * to_input,
+            "offset": offset * to_input,
+            "plate": values.plate_v2 * to_input,
         }
 
     def noise_a(self, code):

@@ -8,6 +8,7 @@ import pytest
 
 from ammeter import model_bench
 from ammeter.model import Model, ModelError, Parameters, white_sample_a
+from ammeter.model_records import regimes
 
 # typical figures of the extracted core, rounded
 TYPICAL = {
@@ -243,3 +244,12 @@ def test_levels_become_slopes_about_the_offset(tmp_path):
     assert values["window_ohm"] == pytest.approx(-100e-6 / 10e-9)
     assert values["reset_ohm"] == pytest.approx(-60e-6 / 10e-9)
     assert values["autozero_ohm"] == pytest.approx(-4e-6 / 10e-9)
+
+
+def test_record_names_the_regimes_by_slope():
+    capacitance = [10 ** step for step in range(6)]
+    sigma = [1.0, 1.1, 1.1 * 10**0.5, 1.1 * 10**1.0, 1.1 * 10**1.05, 1.1 * 10**1.07]
+    slopes, names = regimes(capacitance, sigma)
+    assert slopes[2] == pytest.approx(0.5)
+    assert names == ["amplifier and hold floor", "double-layer kT/C", "double-layer kT/C",
+                     "electrode resistance", "electrode resistance"]

@@ -1256,6 +1256,8 @@ V1 - V0 by only -0.07 mV, so the agreement rests on C_F. The model's
    tests/faults/vbp_filter_cap.patch draws the vg filter's CF 5 um square
    in place of 50 um. The corner of the filter moves from about 1 kHz to
    about 100 kHz, and the noise bench reads 11.4 pA, 10.2 pA and 12.9 pA at
-   tt, ss_cold and ff_hot, so the noise row fails. The model's plate part
-   rises from 2.88 pA to 9.31 pA at tt and noise_pa from 7.39 pA to
-   11.5 pA (block runs of the bench on the patched copy).
+   tt, ss_cold and ff_hot, so the noise row fails. On a patched copy the
+   model bench at tt reads plate_uv of 183.7 uV against 56.9 uV, and
+   noise_pa of 11.51 pA against 7.39 pA. The transistor conversion there
+   reads 197.60 mV against 197.19 mV and agreement_pct rises from 0.056%
+   to 0.266%, still within the 1% row.

@@ -1212,6 +1212,57 @@ and ff_hot and 18 uV at ss_cold. With 20 pF the electrode's memory moves
 V1 - V0 by only -0.07 mV, so the agreement rests on C_F. The model's
 ``make model-records`` tables are in doc/records/model.md.
 
+With the 1 nF electrode the memory dominates. ``make model-1n`` runs the
+readout at tt from wake-up with four conversions at zero and four at
++10 nA (one ngspice run, 17 minutes of CPU), and the model takes the
+parameters of the same bench's block runs with C_dl at 1 nF. The
+conversions are listed below (doc/records/model-1n.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - Current
+     - Model
+     - Transistors
+   * - 1
+     - 0
+     - -6.65 mV
+     - -8.23 mV
+   * - 2
+     - 0
+     - -3.26 mV
+     - -3.83 mV
+   * - 3
+     - 0
+     - -2.50 mV
+     - -2.73 mV
+   * - 4
+     - 0
+     - -2.33 mV
+     - -2.45 mV
+   * - 5
+     - 10 nA
+     - 182.78 mV
+     - 183.28 mV
+   * - 6
+     - 10 nA
+     - 188.41 mV
+     - 188.17 mV
+   * - 7
+     - 10 nA
+     - 189.67 mV
+     - 189.39 mV
+   * - 8
+     - 10 nA
+     - 189.95 mV
+     - 189.68 mV
+
+The last conversion agrees within 0.14%. The drift at zero current after
+wake-up is the offset of 11.4 charging C_dl, and its first conversion
+reads 1.6 mV more negative on the transistors than in the model, which
+starts C_dl exactly at vref and leaves out the wake-up of the bias cell.
+
 11.1 Hold probe carried the plate node's noise
    The OTA's density was first referred to its input from the .noise
    across C_H1, as the noise bench probes. That density also held the

@@ -46,6 +46,7 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Zero-input error at 70 °C (stretch) | 20 pA | 2.4 pA | extracted |
 | Model against transistors, V1 − V0 at 10 nA, code 32, 20 pF | 1% | 0.063% (ss_cold) | extracted (model parameters from its block runs) |
 | Model noise per sample, 20 pF, without the hold buffer and CMFB | none | 7.74 pA (ff_hot) | model (parameters from the extracted core) |
+| Model against transistors with 1 nF, fourth conversion at 10 nA after zero, tt (`make model-1n`, outside CI) | none | 0.14% | extracted (model parameters from its block runs) |
 
 The two model rows come from single `signoff sim signoff/ammeter.toml model --corner C` runs at each corner with the bench of commit c757292, not from that `.ci/run`.
 

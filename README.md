@@ -48,7 +48,7 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Model noise per sample, 20 pF, without the hold buffer and CMFB | none | 7.74 pA (ff_hot) | model (parameters from the extracted core) |
 | Model against transistors with 1 nF, fourth conversion at 10 nA after zero, tt (`make model-1n`, outside CI) | none | 0.14% | extracted (model parameters from its block runs) |
 
-The two model rows come from single `signoff sim signoff/ammeter.toml model --corner C` runs at each corner with the bench of commit c757292, not from that `.ci/run`.
+The model rows come from single runs outside that `.ci/run`: `signoff sim signoff/ammeter.toml model --corner C` at each corner and `make model-1n` at tt.
 
 The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 

@@ -1264,6 +1264,15 @@ wake-up is the offset of 11.4 charging C_dl, and its first conversion
 reads 1.6 mV more negative on the transistors than in the model, which
 starts C_dl exactly at vref and leaves out the wake-up of the bias cell.
 
+``make kernel`` checks the sampling kernel on the whole readout at tt. A
+held gaussian current of 1.414 nA rms, drawn anew every 0.5 us by
+trrandom, flows across the electrode, which is a one-sided density of
+2e-24 A^2/Hz and 100 pA rms per window average. Three runs of eleven
+conversions side by side (82 minutes of CPU) give 30 conversions after
+the first of each run. They spread by 1.922 mV against the model's
+1.971 mV, a ratio of 0.975, where a spread of 30 samples is itself known
+to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
+
 11.1 Hold probe carried the plate node's noise
    The OTA's density was first referred to its input from the .noise
    across C_H1, as the noise bench probes. That density also held the

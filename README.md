@@ -47,8 +47,9 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Model against transistors, V1 − V0 at 10 nA, code 32, 20 pF | 1% | 0.063% (ss_cold) | extracted (model parameters from its block runs) |
 | Model noise per sample, 20 pF, without the hold buffer and CMFB | none | 7.74 pA (ff_hot) | model (parameters from the extracted core) |
 | Model against transistors with 1 nF, fourth conversion at 10 nA after zero, tt (`make model-1n`, outside CI) | none | 0.14% | extracted (model parameters from its block runs) |
+| Spread of 30 conversions under 100 pA rms of white current noise against the model, tt (`make kernel`, outside CI) | none | 1.922 mV against 1.971 mV (ratio 0.975, sampling error about 13%) | extracted |
 
-The model rows come from single runs outside that `.ci/run`: `signoff sim signoff/ammeter.toml model --corner C` at each corner and `make model-1n` at tt.
+The model rows come from single runs outside that `.ci/run`: `signoff sim signoff/ammeter.toml model --corner C` at each corner, and `make model-1n` and `make kernel` at tt.
 
 The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix. The sequencer's own bench and its flow come in a later stage and stand in signoff/pending.
 

@@ -1154,9 +1154,8 @@ the charge that C_dl draws through R while we moves between its autozero,
 reset and window levels. Its noise per sample is the electrode's current
 density and the OTA's voltage density across the admittance at we
 (electrode, pad, OTA input and C_F itself), both weighted by the window
-average, plus kT/C of both hold capacitors, kT/C of
-C_OFF divided by the auxiliary ratio squared, and the plate node's change
-between V0 and V1. The model bench (``signoff sim signoff/ammeter.toml
+average, plus kT/C of both hold capacitors, kT/C of C_OFF divided by the
+auxiliary ratio squared, and the plate node's change between V0 and V1. The model bench (``signoff sim signoff/ammeter.toml
 model --corner C``) takes every parameter from block runs at the corner in
 hand on the extracted core: C_F at codes 0, 63 and 32 from AC, the hold
 and C_OFF capacitors at their drawn sizes, the auxiliary ratio, the

@@ -249,11 +249,16 @@ def environment():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temperature = float(os.environ["SIGNOFF_TEMP"])
         supply = float(os.environ["SIGNOFF_VDD"])
-        code = int(os.environ.get("SIGNOFF_CODE", NOMINAL_CODE))
+        code = float(os.environ.get("SIGNOFF_CODE", NOMINAL_CODE))
     except KeyError as error:
         raise BenchError(f"{error} is not set") from None
     except ValueError as error:
         raise BenchError(str(error)) from None
+
+    # signoff passes a parameter of --at as a float (32.0)
+    if code != int(code):
+        raise BenchError(f"code {code} is not a whole number")
+    code = int(code)
     if not 0 <= code < 2 ** BITS:
         raise BenchError(f"code {code} outside 0..{2 ** BITS - 1}")
     return folder, header, netlist, temperature, supply, code

@@ -253,3 +253,28 @@ def test_record_names_the_regimes_by_slope():
     assert slopes[2] == pytest.approx(0.5)
     assert names == ["amplifier and hold floor", "double-layer kT/C", "double-layer kT/C",
                      "electrode resistance", "electrode resistance"]
+
+
+@pytest.mark.parametrize("text, code", [("30", 30), ("30.0", 30)])
+def test_bench_takes_the_code_it_is_told(monkeypatch, text, code):
+    for name, value in (("SIGNOFF_HEADER", "h.sp"), ("SIGNOFF_NETLIST", "n.sp"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CODE", text)):
+        monkeypatch.setenv(name, value)
+    assert model_bench.environment()[-1] == code
+
+
+@pytest.mark.parametrize("text", ["30.5", "64", "-1", "thirty"])
+def test_bench_refuses_a_garbled_code(monkeypatch, text):
+    for name, value in (("SIGNOFF_HEADER", "h.sp"), ("SIGNOFF_NETLIST", "n.sp"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CODE", text)):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.environment()
+
+
+def test_bench_needs_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.sp")
+    with pytest.raises(model_bench.BenchError, match="SIGNOFF_TEMP"):
+        model_bench.environment()

@@ -1320,4 +1320,8 @@ to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
    model bench at tt reads plate_uv of 183.7 uV against 56.9 uV, and
    noise_pa of 11.51 pA against 7.39 pA. The transistor conversion there
    reads 197.60 mV against 197.19 mV and agreement_pct rises from 0.056%
-   to 0.266%, still within the 1% row.
+   to 0.266%, still within the 1% row. Under ``signoff run
+   signoff/ammeter.toml --only faults`` on a clean clone the patched copy
+   failed the noise row at all three corners (10.20 pA to 12.87 pA). That
+   run was stopped during its clean pass, which runs the chain and the
+   other long benches, so the faults check as a whole was not completed.

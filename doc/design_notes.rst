@@ -1268,9 +1268,8 @@ the charge that C_dl draws through R while we moves between its autozero,
 reset and window levels. Its noise per sample is the electrode's current
 density and the OTA's voltage density across the admittance at we
 (electrode, pad, OTA input and C_F itself), both weighted by the window
-average, plus kT/C of both hold capacitors, kT/C of
-C_OFF divided by the auxiliary ratio squared, and the plate node's change
-between V0 and V1. The model bench (``signoff sim signoff/ammeter.toml
+average, plus kT/C of both hold capacitors, kT/C of C_OFF divided by the
+auxiliary ratio squared, and the plate node's change between V0 and V1. The model bench (``signoff sim signoff/ammeter.toml
 model --corner C``) takes every parameter from block runs at the corner in
 hand on the extracted core: C_F at codes 0, 63 and 32 from AC, the hold
 and C_OFF capacitors at their drawn sizes, the auxiliary ratio, the
@@ -1378,6 +1377,15 @@ wake-up is the offset of 12.4 charging C_dl, and its first conversion
 reads 1.6 mV more negative on the transistors than in the model, which
 starts C_dl exactly at vref and leaves out the wake-up of the bias cell.
 
+``make kernel`` checks the sampling kernel on the whole readout at tt. A
+held gaussian current of 1.414 nA rms, drawn anew every 0.5 us by
+trrandom, flows across the electrode, which is a one-sided density of
+2e-24 A^2/Hz and 100 pA rms per window average. Three runs of eleven
+conversions side by side (82 minutes of CPU) give 30 conversions after
+the first of each run. They spread by 1.922 mV against the model's
+1.971 mV, a ratio of 0.975, where a spread of 30 samples is itself known
+to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
+
 12.1 Hold probe carried the plate node's noise
    The OTA's density was first referred to its input from the .noise
    across C_H1, as the noise bench probes. That density also held the
@@ -1421,9 +1429,13 @@ starts C_dl exactly at vref and leaves out the wake-up of the bias cell.
 12.5 Planted fault
    tests/faults/vbp_filter_cap.patch draws the vg filter's CF 5 um square
    in place of 50 um. The corner of the filter moves from about 1 kHz to
-   about 100 kHz, and the noise bench reads 12.4 pA, 10.2 pA and 12.9 pA at
+   about 100 kHz, and the noise bench reads 11.4 pA, 10.2 pA and 12.9 pA at
    tt, ss_cold and ff_hot, so the noise row fails. On a patched copy the
    model bench at tt reads plate_uv of 183.7 uV against 56.9 uV, and
-   noise_pa of 12.51 pA against 7.39 pA. The transistor conversion there
+   noise_pa of 11.51 pA against 7.39 pA. The transistor conversion there
    reads 197.60 mV against 197.19 mV and agreement_pct rises from 0.056%
-   to 0.266%, still within the 1% row.
+   to 0.266%, still within the 1% row. Under ``signoff run
+   signoff/ammeter.toml --only faults`` on a clean clone the patched copy
+   failed the noise row at all three corners (10.20 pA to 12.87 pA). That
+   run was stopped during its clean pass, which runs the chain and the
+   other long benches, so the faults check as a whole was not completed.

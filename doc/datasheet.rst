@@ -256,7 +256,7 @@ current across the whole electrode and 2 pF of pad capacitance on we.
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from one ``.ci/run`` on a clean clone of 87e5ea7,
+The figures below come from one ``.ci/run`` on a clean clone of 385b65d,
 which ran ``signoff run`` on signoff/ammeter.toml and
 signoff/integrator.toml. The last row comes from the second and every other
 row from the first. Typ is the tt figure, and Min and Max are the least and
@@ -279,23 +279,23 @@ row measures. No figure here comes from the model.
      - Netlist
    * - V1 - V0 at +20 nA, code 32, 20 pF
      - 349.7
-     - 394.4
-     - 447.9
+     - 394.3
+     - 447.8
      - mV
      -
      - chain
      - extracted core
    * - Full-scale error against 20 MOhm at code 32
-     - 1.40
-     - 1.40
+     - 1.42
+     - 1.42
      - 12.58
      - %
      - 3 at tt, 16
      - chain
      - extracted core
    * - Gain error after trim, 20 pF
-     - 0.076
-     - 0.076
+     - 0.082
+     - 0.082
      - 0.412
      - %
      - 0.6
@@ -303,8 +303,8 @@ row measures. No figure here comes from the model.
      - extracted core
    * - Gain error after trim, 1 nF
      - 0.062
-     - 0.408
-     - 0.408
+     - 0.246
+     - 0.330
      - %
      - 0.6
      - trim
@@ -318,8 +318,8 @@ row measures. No figure here comes from the model.
      - trim
      - extracted core
    * - Gain error at code 32, 1 nF
-     - 3.99
-     - 3.99
+     - 4.00
+     - 4.00
      - 15.29
      - %
      - printed
@@ -334,9 +334,9 @@ row measures. No figure here comes from the model.
      - inl
      - extracted core
    * - Zero-input error, third conversion after -20 nA
-     - 1.8
-     - 2.7
-     - 2.7
+     - 1.7
+     - 2.4
+     - 2.4
      - pA
      - 20 at 70 C (stretch)
      - chain
@@ -375,25 +375,25 @@ row measures. No figure here comes from the model.
      - az_range
      - extracted core
    * - Input noise per sample, 20 pF, .noise estimate plus sampled kT/C
-     - 6.82
-     - 7.55
-     - 8.44
+     - 6.90
+     - 7.63
+     - 8.52
      - pA rms
      - 10, stretch 6
      - noise
      - extracted core
    * - Supply current, mean over a cycle
-     - 51.4
-     - 64.6
-     - 85.2
+     - 52.5
+     - 66.0
+     - 87.1
      - uA
      - 75 at tt
      - chain
      - extracted core
    * - Power-down current
-     - 0.029
      - 0.032
-     - 0.162
+     - 0.035
+     - 0.166
      - uA
      - 1 at ff_hot
      - chain
@@ -431,9 +431,9 @@ row measures. No figure here comes from the model.
      - boost_loop
      - extracted core
    * - Plate node step in the zero conversion after -20 nA
-     - 9.7
-     - 17
-     - 17
+     - 9.5
+     - 16
+     - 16
      - uV
      - +-40 (project)
      - chain
@@ -447,25 +447,25 @@ row measures. No figure here comes from the model.
      - ota_gain
      - OTA schematic
    * - Buffer phase margin in hold
-     - 88.8
-     - 88.9
      - 89.1
+     - 89.2
+     - 89.3
      - deg
      - 55 (project)
      - buffer_loop
      - buffer schematic
    * - Buffer common-mode loop phase margin
-     - 89.6
-     - 89.7
-     - 89.7
+     - 89.5
+     - 89.5
+     - 89.5
      - deg
      - 55 (project)
      - cmfb_loop
      - buffer schematic
    * - Buffer output common mode against vcm at the end of hold
-     - -10.5
-     - -7.4
-     - 10.8
+     - 5.3
+     - 5.3
+     - 7.0
      - mV
      - +-25 (project)
      - buffer
@@ -490,7 +490,7 @@ row measures. No figure here comes from the model.
 The full-scale error and the untrimmed gain error reach 12% to 15% at
 ss_cold and ff_hot because the kit's MIM capacitance moves by about 12% at
 its corners, which the trim removes (section 6). The supply current limit
-applies at tt only, and ff_hot draws 85.2 uA. The mean offset after autozero
+applies at tt only, and ff_hot draws 87.1 uA. The mean offset after autozero
 is about -60 uV at every corner with a sigma of 5.5 uV to 7.7 uV, and the
 means at codes 0 and 63 agree within 1 uV. The zero-input error is that of
 the run without mismatch. Over mismatch the zero-current conversion spreads
@@ -554,9 +554,9 @@ far more (section 10).
      - 20 pF
      - 19.73
      - 30
-     - 29.87
+     - 29.85
      - 30
-     - -0.076
+     - -0.082
      - -0.09
    * - tt
      - 1 nF
@@ -564,8 +564,8 @@ far more (section 10).
      - 25
      - 25.53
      - 26
-     - -0.408
-     - -1.54
+     - -0.246
+     - -2.21
    * - ss_cold
      - 20 pF
      - 17.49
@@ -586,18 +586,18 @@ far more (section 10).
      - 20 pF
      - 22.41
      - 52
-     - 51.84
+     - 51.83
      - 52
-     - -0.085
+     - -0.094
      - -0.09
    * - ff_hot
      - 1 nF
      - 21.89
      - 48
-     - 47.77
+     - 47.76
      - 48
-     - -0.338
-     - -3.34
+     - -0.330
+     - -3.35
 
 The figure below shows the gain of every conversion that these runs read
 (doc/records/transfer.md), against the drawn law at typical. At code 32 the
@@ -612,8 +612,88 @@ it.
    corner (filled markers are the codes picked), extracted core.
 
 6.4 Trim table of every code
-   The trim table of every code from the model is still to be merged, and
-   will replace this paragraph.
+   The settled gain of each code at tt comes from the model with the
+   parameters of the model bench at tt (``make model-records``, extracted
+   core, doc/records/model.md, which lists all 64 codes). Some of the codes
+   are listed in the table below. The model picks code 30 with 20 pF, as the
+   trim procedure does on the transistors, and code 26 with 1 nF, whose
+   memory lowers the settled gain by about 2.4%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - C_F
+     - Gain, 20 pF
+     - Error, 20 pF
+     - Gain, 1 nF
+     - Error, 1 nF
+   * - 0
+     - 4.0544 pF
+     - 24.6510 MOhm
+     - +23.255%
+     - 24.0548 MOhm
+     - +20.274%
+   * - 16
+     - 4.5628 pF
+     - 21.9041 MOhm
+     - +9.520%
+     - 21.3743 MOhm
+     - +6.871%
+   * - 24
+     - 4.8170 pF
+     - 20.7480 MOhm
+     - +3.740%
+     - 20.2462 MOhm
+     - +1.231%
+   * - 26
+     - 4.8806 pF
+     - 20.4779 MOhm
+     - +2.389%
+     - 19.9826 MOhm
+     - -0.087%
+   * - 28
+     - 4.9442 pF
+     - 20.2146 MOhm
+     - +1.073%
+     - 19.7257 MOhm
+     - -1.371%
+   * - 30
+     - 5.0077 pF
+     - 19.9581 MOhm
+     - -0.210%
+     - 19.4754 MOhm
+     - -2.623%
+   * - 32
+     - 5.0713 pF
+     - 19.7079 MOhm
+     - -1.460%
+     - 19.2313 MOhm
+     - -3.844%
+   * - 34
+     - 5.1348 pF
+     - 19.4640 MOhm
+     - -2.680%
+     - 18.9932 MOhm
+     - -5.034%
+   * - 40
+     - 5.3255 pF
+     - 18.7671 MOhm
+     - -6.164%
+     - 18.3132 MOhm
+     - -8.434%
+   * - 48
+     - 5.5797 pF
+     - 17.9120 MOhm
+     - -10.440%
+     - 17.4788 MOhm
+     - -12.606%
+   * - 63
+     - 6.0564 pF
+     - 16.5023 MOhm
+     - -17.489%
+     - 16.1031 MOhm
+     - -19.484%
 
 7. Electrode
 ------------
@@ -657,7 +737,7 @@ it.
      - 4
    * - wake-up
      - 20 pF
-     - first minus third -123 uV (tt), +105 uV (ss_cold), -225 uV (ff_hot),
+     - first minus third -148 uV (tt), +106 uV (ss_cold), -202 uV (ff_hot),
        second within 0.06 mV of the third
      - 1
    * - wake-up
@@ -708,9 +788,9 @@ usable with that electrode.
      - 5.04 pA
      - 6.35 pA
    * - buffer in hold
-     - 2.47 pA
-     - 2.30 pA
-     - 2.76 pA
+     - 2.70 pA
+     - 2.51 pA
+     - 3.01 pA
    * - sampled kT/C of the hold capacitors
      - 2.28 pA
      - 2.05 pA
@@ -720,15 +800,29 @@ usable with that electrode.
      - 0.37 pA
      - 0.35 pA
    * - total
-     - 7.55 pA
-     - 6.82 pA
-     - 8.44 pA
+     - 7.63 pA
+     - 6.90 pA
+     - 8.52 pA
 
 ngspice has no periodic noise analysis, so these are estimates from
 ``.noise`` of each phase as a static circuit plus the sampled kT/C. The
-noise with 1 nF was not simulated. The electrode's own thermal noise grows
-with C_dl, and the model's sweep of C_dl with its three regimes is still to
-be merged and will replace this sentence.
+noise with 1 nF was not simulated on the transistors.
+
+The model's sweep of C_dl from 10 pF to 10 nF at tt (``make
+model-records``, doc/records/model.md) is plotted below with the noise
+bench's point at 20 pF. It shows three regimes. Below about 20 pF the
+capacitance fixed at we, the hold capacitors and the plate node set a floor
+near 6.5 pA (log-log slope under 0.27). Up to a few hundred pF the double
+layer's kT/C and the OTA's noise across it rise as the root of C_dl (slope
+0.43 to 0.50). Once R C_dl passes the window the electrode looks like R
+alone in the kernel's band and the slope falls again (under 0.25 above
+1 nF). The model reads 36.0 pA with 1 nF, so the noise row holds for the
+20 pF electrode only. The model leaves out the hold buffer and the CMFB,
+which the noise bench includes.
+
+.. figure:: noise_cdl.png
+
+   Input noise per sample against C_dl (make plots).
 
 8. Power-down and wake-up
 -------------------------
@@ -755,8 +849,8 @@ outp and outn while valid is low must therefore not be used.
 When en rises, 10 ticks of wake-up with azi and azs high precede tick 0,
 so the first autozero lasts 40 ticks and we never leaves vref. The bias
 settles within 0.72 us and the first valid comes 159.95 us after en at
-every corner. The first conversion after wake-up reads up to 225 uV from
-the later ones (section 7.2). Power-down draws at most 0.16 uA at ff_hot,
+every corner. The first conversion after wake-up reads up to 202 uV from
+the later ones (section 7.2). Power-down draws at most 0.17 uA at ff_hot,
 1.98 V and 70 C on the analog supply alone. The sequencer is placed
 beside it and keeps its 1 MHz clock in power-down. OpenSTA on its routed
 netlist (stock OpenROAD flow, default switching activity, outside CI) gives
@@ -843,21 +937,16 @@ row stands there.
      - make crossings, schematic
    * - First conversion after wake-up against the third
      - 0.2 mV
-     - 225.4 uV at ff_hot
+     - 202.3 uV at ff_hot
      - make wake, extracted core, three attempts
    * - Plate node after a +20 nA conversion
      - 40 uV (project)
-     - about 150 uV at ss_cold, 67 uV in a rework not kept
-     - chain with order 1, schematic of an earlier revision, three
-       attempts
+     - 160 uV at ss_cold, 67 uV in a rework not kept
+     - chain with order 1, extracted core, three attempts
    * - Noise, stretch
      - 6 pA
-     - 6.82 pA at ss_cold, 8.44 pA at ff_hot
+     - 6.90 pA at ss_cold, 8.52 pA at ff_hot
      - noise, extracted core
-   * - Model against transistors at 10 nA
-     - 1%
-     - not measured
-     - the model is still to be merged
 
 Over five mismatch samples at tt (make mismatch, extracted core) the trim
 picks code 30 in each, and the gain error after trim reads -0.074% to
@@ -870,8 +959,69 @@ procedure does.
 11. Model
 ---------
 
-The Python model (ammeter/model.py), its bench against the transistors and
-its figures are still to be merged, and will replace this section.
+The Python model (ammeter/model.py) gives V1 - V0 as I T / C_F(code)
+through the buffer's flip-around gain, plus the charge that C_dl draws
+through R while we moves between its autozero, reset and window levels.
+Its noise per sample is the electrode's current density and the OTA's
+voltage density across the admittance at we, weighted by the
+integrate-and-difference kernel, plus the kT/C of both hold capacitors,
+that of C_OFF divided by the auxiliary ratio squared, and the plate node.
+The model bench (``signoff sim signoff/ammeter.toml model``) takes every
+parameter from block runs at the corner in hand on the extracted core and
+compares the model with one transistor conversion at +10 nA, code 32 and
+20 pF. Its figures are listed below.
+
+The figures of the run of section 5 are listed below. The model's noise
+leaves out the hold buffer and the CMFB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V1 - V0 at +10 nA, model
+     - 197.07 mV
+     - 174.78 mV
+     - 223.84 mV
+   * - V1 - V0 at +10 nA, transistors
+     - 197.18 mV
+     - 174.67 mV
+     - 223.97 mV
+   * - agreement (limit 1%)
+     - 0.056%
+     - 0.063%
+     - 0.058%
+   * - C_F at code 0, trim unit
+     - 4.054 pF, 31.78 fF
+     - 4.538 pF, 36.88 fF
+     - 3.595 pF, 27.19 fF
+   * - auxiliary ratio
+     - 52.8
+     - 48.0
+     - 56.6
+   * - offset after autozero
+     - -60.2 uV
+     - -55.6 uV
+     - -60.6 uV
+   * - noise per sample, 20 pF (model)
+     - 7.39 pA
+     - 7.03 pA
+     - 7.74 pA
+
+The noise bench of section 7.3, which adds the hold buffer and the CMFB,
+reads 7.63 pA, 6.90 pA and 8.52 pA. ``make kernel`` checks the kernel on
+the transistors at tt: 30 conversions under a seeded white current noise of
+2e-24 A^2/Hz spread by 1.922 mV against the model's 1.971 mV
+(doc/records/kernel.md), where a spread of 30 samples is known to about
+13%.
+
+With 1 nF the electrode's memory dominates. ``make model-1n`` at tt
+(doc/records/model-1n.md) gives the fourth conversion at 10 nA after four
+at zero as 189.95 mV in the model and 189.68 mV on the transistors (0.14%).
+The conversions after a step follow in the same way, which is why a chip
+discards conversions after a step with 1 nF (section 7.2).
 
 12. Sequencer verification
 --------------------------

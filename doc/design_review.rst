@@ -157,8 +157,9 @@ the figures of that run, the fix and the run that covers it.
        (vbp_replica), for tick 38 and move to vbp at tick 39, so the
        filtered follower only sees the copy's offset. inl reads 0.045%,
        0.062% and 0.055% at tt, ss_cold and ff_hot on the schematic. About
-       150 uV of memory is still left after +20 nA at ss_cold (design note
-       4.4), which stands in signoff/pending.
+       150 uV of memory is still left after +20 nA at ss_cold (160 uV on
+       the extracted core, design note 4.4), which stands in
+       signoff/pending.
      - chain (vbp_step_zero_uv, row vbp_memory_zero, with the
        +-20 nA steps printed), inl and trim at every corner
    * - 14
@@ -190,8 +191,8 @@ the figures of that run, the fix and the run that covers it.
        while the first conversion after wake-up was delivered as valid.
      - first conversion after wake-up
      - Not mended. ``make wake`` repeats +20 nA three times after
-       wake-up. On the extracted core the first conversion reads 225.4 uV
-       less than the third at ff_hot, 123.1 uV less at tt and 105.1 uV more
+       wake-up. On the extracted core the first conversion reads 202.3 uV
+       less than the third at ff_hot, 148 uV less at tt and 105.5 uV more
        at ss_cold, against 0.2 mV (0.05% of full scale). Three changes of
        the bias cell's filter met ff_hot but not ss_cold (design note 8.7),
        so the case stands in signoff/pending with its best figure.
@@ -203,8 +204,9 @@ the figures of that run, the fix and the run that covers it.
      - calibration and settling with 1 nF
      - The mechanism is written into the design notes (2.2). The trim stays
        picked with the electrode in use, and the model carries the term.
-     - ``make memory`` (doc/records/memory.md); the model bench comes with
-       the model
+     - ``make memory`` (doc/records/memory.md); the model bench at every
+       corner, and ``make model-1n`` for the conversions after a step with
+       1 nF (doc/records/model-1n.md)
    * - 18
      - The whole ``make test`` took about 49 minutes on 8 cores, and the
        1 nF trim alone 36 minutes at tt.
@@ -299,7 +301,11 @@ below code 12), and the four cases below were found.
        3.5 mV, so the tick-39 dip can reach about 5.8 mV a cycle, twice the
        largest seen.
      - costs margin on inl and the first conversion after wake-up
-     - None yet. 40 operating points of the replica alone at ss_cold gave
-       a sigma of 2.47 mV (design note 8.2). It stands in signoff/pending
-       (replica_mismatch).
-     - chain and ``make wake`` with mismatch samples of vbp_replica
+     - None needed. 40 operating points of the replica alone at ss_cold
+       gave a sigma of 2.47 mV (design note 8.2), but in four mismatch
+       samples of the whole readout at tt vbp moved by the same 0.5 mV
+       between V0 and V1 at -20 nA in each. The spread of the zero-current
+       conversion over mismatch is the hold buffer's own offset (design
+       note 10.12), which the datasheet states.
+     - ``make mismatch`` (doc/records/mismatch_trim.md and
+       mismatch_zero.md)

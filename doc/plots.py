@@ -16,8 +16,10 @@ sys.path.insert(0, str(ROOT))
 from ammeter import trim  # noqa: E402
 
 RECORD      = ROOT / "doc" / "records" / "transfer.md"
+MODEL       = ROOT / "doc" / "records" / "model.md"
 TRANSFER    = ROOT / "doc" / "transfer.png"
 TRIM_GAIN   = ROOT / "doc" / "trim_gain.png"
+NOISE       = ROOT / "doc" / "noise_cdl.png"
 FULL_SCALE  = 20.0
 INL_LIMIT   = 0.2
 WINDOW_US   = 100.0
@@ -25,7 +27,13 @@ COLOURS     = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
 MARKERS     = {"20p": "o", "1n": "s"}
 
 
-def tables(path):
+# The noise bench at tt on the extracted core, in the .ci/run of the
+# revision that the datasheet names. It includes the hold buffer and the
+# CMFB, which the model's table leaves out.
+NOISE_BENCH_20P_PA = 7.63
+
+
+def tables(path, least=3):
     """Every markdown table of a record, as lists of cell rows without the rule."""
     found, rows = [], []
     for line in path.read_text().splitlines() + [""]:
@@ -34,8 +42,8 @@ def tables(path):
         elif rows:
             found.append([rows[0]] + rows[2:])
             rows = []
-    if len(found) < 3:
-        sys.exit(f"{path}: expected the transfer, fit and trim tables")
+    if len(found) < least:
+        sys.exit(f"{path}: expected at least {least} tables, found {len(found)}")
     return found
 
 
@@ -115,12 +123,40 @@ def plot_trim(trims):
     save(figure, TRIM_GAIN)
 
 
+# ----------------------------------------------------------------------------
+# Noise against the double layer
+# ----------------------------------------------------------------------------
+
+def plot_noise(sweep):
+    header, rows = sweep[0], sweep[1:]
+    if header[:6] != ["C_dl", "Total", "Electrode", "Amplifier", "Plate node", "Sampled"]:
+        sys.exit(f"{MODEL}: unexpected columns of the C_dl table: {header}")
+    cdl = [float(row[0].split()[0]) for row in rows]
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for column, style in ((1, "k-"), (2, "--"), (3, "--"), (4, ":"), (5, ":")):
+        values = [float(row[column].split()[0]) for row in rows]
+        axes.loglog(cdl, values, style, linewidth=1.6 if column == 1 else 1,
+                    label=f"model, {header[column].lower()}")
+    axes.loglog([20.0], [NOISE_BENCH_20P_PA], "o", color="tab:red",
+                label="noise bench, 20 pF (with buffer)")
+    axes.axhline(10.0, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("C_dl (pF), R = 100 kOhm")
+    axes.set_ylabel("input noise per sample (pA rms)")
+    axes.set_title("Noise against the double layer at tt, code 32")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    save(figure, NOISE)
+
+
 def main():
-    if not RECORD.is_file():
-        sys.exit(f"{RECORD} is missing; run make transfer on a sign-off's build first")
+    for path, task in ((RECORD, "make transfer"), (MODEL, "make model-records")):
+        if not path.is_file():
+            sys.exit(f"{path} is missing; run {task} first")
     points, fits, trims = tables(RECORD)[:3]
     plot_transfer(points, fits)
     plot_trim(trims)
+    plot_noise(tables(MODEL, least=2)[1])
 
 
 if __name__ == "__main__":

@@ -132,14 +132,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; only a last line of SIGNOFF PASS is signed off.
-# One job more than cores, so that the sixth trim starts with the others
-# instead of after the chain. The trims run niced, so the single-run benches
-# keep their cores.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
-
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  signoff run $$config || status=1; \
 	done; exit $$status
 
 test: unit signoff

@@ -756,9 +756,11 @@ its settled value at tt and 0.17 mV at ss_cold.
 After wake-up with 1 nF the zero-current reading drifts far more slowly. It
 read -3.2, -2.5 and -2.1 mV in conversions 2 to 4 at tt (design note 10.5),
 and the zero-current conversions of the memory record still read -0.26 mV
-to -0.51 mV twelve conversions after wake-up. The cause was not traced. A
-zero reading with 1 nF must therefore be taken late and close to the
-measurement.
+to -0.51 mV twelve conversions after wake-up. The model carries it as the
+offset after autozero (about -60 uV) charging C_dl through R from vref, and
+follows the transistors' zero readings after wake-up within 1.6 mV in the
+first conversion and 0.12 mV in the fourth (section 11). A zero reading
+with 1 nF must therefore be taken late and close to the measurement.
 
 With 1 nF the inl bench's order of single-cycle steps gives an INL of 1.9%
 at tt and 1.6% to 2.3% over the corners (doc/records/memory_inl.md),

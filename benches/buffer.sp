@@ -22,8 +22,9 @@ buffer: hold buffer at +20 nA then -20 nA, output common mode and held V1 - V0
 
 * The result is read where the chain reads it, 0.7 us after valid rises at
 * tick 149, five ticks after hold. The settled value is read at the same
-* clock phase in the last tick of hold, because the CMFB kicks the outputs
-* once per clock.
+* clock phase in the last tick of hold, so the difference between the two is
+* the drift of the held result. The CMFB clock is stopped in hold, so no
+* refresh falls between them.
 .csparam read1 = {tk0+(b1+31)*1u+0.7u}
 .csparam read2 = {tk0+(b2+31)*1u+0.7u}
 .csparam last1 = {tk0+(b1+69)*1u+0.7u}

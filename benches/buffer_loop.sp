@@ -23,8 +23,9 @@ xbias  vdd 0 pd nbias pbias vbp bias
 * Hold configuration of shbuf
 * ----------------------------------------------------------------------------
 
-* The flip switches are on and the sampling switches off. The CMFB rests in
-* phase 2, with its switched capacitors across the sense capacitors.
+* The flip switches are on and the sampling switches off. The CMFB clock is
+* stopped in hold, so both of its phases rest open and only the sense
+* capacitors close the common-mode loop.
 vflip  flip_s 0      {vdd}
 rflip  flip_s flip   1k
 vsamp  samp_s 0      0
@@ -33,9 +34,9 @@ vph1   ph1_s  0      0
 rph1   ph1_s  ph1    1k
 vph1b  ph1b_s 0      {vdd}
 rph1b  ph1b_s ph1b   1k
-vph2   ph2_s  0      {vdd}
+vph2   ph2_s  0      0
 rph2   ph2_s  ph2    1k
-vph2b  ph2b_s 0      0
+vph2b  ph2b_s 0      {vdd}
 rph2b  ph2b_s ph2b   1k
 
 xota   vdd 0 inp inn yp yn cmc cmref nbias pbias fd_ota

@@ -5,8 +5,8 @@ cmfb_loop: common-mode loop gain of the hold buffer in hold, both signs of full 
 
 * The hold configuration of buffer_loop.sp, with both outputs injected in
 * phase so that only the common-mode loop through sc_cmfb is excited. The CMFB
-* rests in phase 2, where the switched capacitors add to the sense capacitors
-* and the loop is fastest.
+* clock is stopped in hold, so both phases rest open and the sense capacitors
+* alone close the loop.
 .param v0 = 0.8
 .param v1 = 0.4
 
@@ -33,9 +33,9 @@ vph1   ph1_s  0      0
 rph1   ph1_s  ph1    1k
 vph1b  ph1b_s 0      {vdd}
 rph1b  ph1b_s ph1b   1k
-vph2   ph2_s  0      {vdd}
+vph2   ph2_s  0      0
 rph2   ph2_s  ph2    1k
-vph2b  ph2b_s 0      0
+vph2b  ph2b_s 0      {vdd}
 rph2b  ph2b_s ph2b   1k
 
 xota   vdd 0 inp inn yp yn cmc cmref nbias pbias fd_ota

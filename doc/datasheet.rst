@@ -193,11 +193,13 @@ node that it samples.
 V0 is taken when s0 falls at tick 43 and V1 when s1 falls at tick 143, so
 the window is exactly 100 clock periods. valid is high from tick 149 to
 tick 37 of the next cycle once a whole conversion has completed since the
-last wake-up. The common-mode feedback kicks the outputs apart by about
-2 mV for about 0.25 us after each rising clock edge, so the result is read
-0.7 us after valid rises, or at the same point of a later clock period
-while valid is high. Every conversion in this datasheet was read 0.7 us
-after valid rose.
+last wake-up. The buffer's common-mode feedback is clocked only while the
+buffer samples (ticks 38 to 143 and the wake-up); in hold both of its
+phases rest open, so no clock edge reaches the outputs while valid is
+high. The result may be read from 0.7 us after valid rises until valid
+falls: in the buffer bench (schematic) the held V1 - V0 moved by at most
+0.2 uV between that point and the last tick of hold at every corner. Every
+conversion in this datasheet was read 0.7 us after valid rose.
 
 The sequencer's states outside conversion are listed below.
 

@@ -1439,3 +1439,78 @@ to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
    failed the noise row at all three corners (10.20 pA to 12.87 pA). That
    run was stopped during its clean pass, which runs the chain and the
    other long benches, so the faults check as a whole was not completed.
+
+13. Common-mode feedback clock stopped in hold
+----------------------------------------------
+
+13.1 The CMFB clock set most of the simulation time
+   10.1 found the clock edges of the buffer's common-mode loop to set the
+   time step. One ngspice run of the chain deck at tt (extracted core, a
+   copy outside the repository cut to 170 us, wake-up and one cycle) took
+   317 s of CPU as built, and 74 s with the input of the CMFB's
+   nonoverlap generator tied low. The same deck with that generator gated
+   by sampb, so that it runs only while the buffer samples, took 239 s.
+
+13.2 Refresh while the buffer samples
+   The switched capacitors of sc_cmfb were clocked at 1 MHz through the
+   whole cycle, and each sense phase kicked the held result apart by about
+   2 mV, which the loop settled before the read 0.7 us after valid. The
+   nonoverlap generator of the CMFB now takes sampb in place of pd, so it
+   runs while samp is high (ticks 38 to 143 and the wake-up), and both
+   phases rest open in hold and in power-down. The sense capacitors keep
+   the common mode through the hold, and 106 refreshes per cycle remove
+   what the flip moved. This departs from the block table of the
+   architecture, where the generator is gated by pd alone. In the run of
+   13.1 the output common mode reached 0.903 V by the first hold after
+   wake-up, as before.
+
+   The buffer bench (``signoff sim signoff/ammeter.toml buffer --corner
+   C``, schematic) then read the figures below, before and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - common mode at +20 nA, end of hold, before / after
+        - 5.3 / 6.9 mV
+        - 7.0 / 9.2 mV
+        - 6.2 / 5.5 mV
+      * - common mode at -20 nA, end of hold, before / after
+        - -4.1 / -6.9 mV
+        - -2.9 / -4.9 mV
+        - -3.9 / -9.7 mV
+      * - V1 - V0 at +20 nA, before / after
+        - 400.48 / 400.60 mV
+        - 400.55 / 400.82 mV
+        - 400.54 / 400.56 mV
+      * - drift of the held result over the hold, after
+        - 0.2 uV
+        - 0.2 uV
+        - 0.1 uV
+      * - hold input common mode at -20 nA, before / after
+        - 1.324 / 1.315 V
+        - 1.283 / 1.276 V
+        - 1.345 / 1.331 V
+      * - shbuf supply, before / after
+        - 17.24 / 16.80 uA
+        - 13.87 / 13.50 uA
+        - 22.59 / 22.03 uA
+
+   Without a refresh in hold the common mode keeps what the flip left, so
+   it now follows the sign of the result, within the 25 mV row. The
+   common-mode loop's bench (cmfb_loop) and the differential loop's bench
+   (buffer_loop) now hold both CMFB phases open, as in hold; at tt they
+   read 89.5 deg and 89.2 deg, as with phase 2 closed (89.5 deg and
+   89.2 deg). The chain at tt read 394.52 mV at +20 nA against 394.3 mV,
+   1.37% of full-scale error against 1.42%, and 2.1 pA of zero-input error.
+   The noise bench's bound on the CMFB (a kT/C step of a 25 fF capacitor at
+   each connection) is kept; with the clock stopped the last connection
+   comes before the hold, so the bound holds with more margin than before.
+
+   The records made outside CI (``make memory``, ``make mismatch``, ``make
+   crossings``, ``make kernel`` and ``make model-1n``) and the bench times
+   of section 7 come from revisions before this change and were not run
+   again.

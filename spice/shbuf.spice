@@ -10,10 +10,14 @@
 * ----------------------------------------------------------------------------
 
 * CMFB clock
-* The sense phase (ph2) starts on the rising clock edge. Its charge sharing
-* kicks the outputs apart by about 2 mV, and the rising edge leaves the loop
-* 0.7 us to recover before the result is read after valid rises.
-xnclk  vdd vss clk pd ph2 ph2b ph1 ph1b nonoverlap
+* The switched capacitors refresh only while the buffer samples (samp high,
+* ticks 38 to 143 and the wake-up), and both phases rest open in hold and in
+* power-down (sampb high), so no clock edge reaches the outputs while the
+* result is read. Clocked through the hold, each sense phase (ph2) kicked the
+* outputs apart by about 2 mV. The sense capacitors keep the common mode
+* through the hold, and the 106 refreshes of the next sample phase remove the
+* flip's charge again.
+xnclk  vdd vss clk sampb ph2 ph2b ph1 ph1b nonoverlap
 
 * The hold edge gets its own nonoverlap cell, so the buffer-side plates leave
 * vbp before the integrator-side plates reach the outputs, and the outputs are

@@ -258,7 +258,7 @@ current across the whole electrode and 2 pF of pad capacitance on we.
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from one ``.ci/run`` on a clean clone of 385b65d,
+The figures below come from one ``.ci/run`` on a clean clone of 6f5d2b8,
 which ran ``signoff run`` on signoff/ammeter.toml and
 signoff/integrator.toml. The last row comes from the second and every other
 row from the first. Typ is the tt figure, and Min and Max are the least and
@@ -280,56 +280,56 @@ row measures. No figure here comes from the model.
      - Bench
      - Netlist
    * - V1 - V0 at +20 nA, code 32, 20 pF
-     - 349.7
-     - 394.3
-     - 447.8
+     - 349.9
+     - 394.5
+     - 448.0
      - mV
      -
      - chain
      - extracted core
    * - Full-scale error against 20 MOhm at code 32
-     - 1.42
-     - 1.42
-     - 12.58
+     - 1.37
+     - 1.37
+     - 12.52
      - %
      - 3 at tt, 16
      - chain
      - extracted core
    * - Gain error after trim, 20 pF
-     - 0.082
-     - 0.082
-     - 0.412
+     - 0.053
+     - 0.053
+     - 0.341
      - %
      - 0.6
      - trim
      - extracted core
    * - Gain error after trim, 1 nF
-     - 0.062
-     - 0.246
-     - 0.330
+     - 0.021
+     - 0.210
+     - 0.210
      - %
      - 0.6
      - trim
      - extracted core
    * - Gain error at code 32, 20 pF
-     - 1.34
-     - 1.34
-     - 12.54
+     - 1.32
+     - 1.32
+     - 12.48
      - %
      - printed
      - trim
      - extracted core
    * - Gain error at code 32, 1 nF
-     - 4.00
-     - 4.00
-     - 15.29
+     - 3.97
+     - 3.97
+     - 15.23
      - %
      - printed
      - trim
      - extracted core
    * - INL over nine single-cycle currents, 20 pF
-     - 0.042
-     - 0.042
+     - 0.032
+     - 0.032
      - 0.059
      - % of 20 nA
      - 0.2
@@ -338,7 +338,7 @@ row measures. No figure here comes from the model.
    * - Zero-input error, third conversion after -20 nA
      - 1.7
      - 2.4
-     - 2.4
+     - 2.5
      - pA
      - 20 at 70 C (stretch)
      - chain
@@ -385,9 +385,9 @@ row measures. No figure here comes from the model.
      - noise
      - extracted core
    * - Supply current, mean over a cycle
-     - 52.5
-     - 66.0
-     - 87.1
+     - 52.3
+     - 65.8
+     - 86.8
      - uA
      - 75 at tt
      - chain
@@ -401,9 +401,9 @@ row measures. No figure here comes from the model.
      - chain
      - extracted core
    * - First valid after en rises
-     - 159.95
-     - 159.95
-     - 159.95
+     - 159.96
+     - 159.96
+     - 159.96
      - us
      -
      - chain
@@ -433,9 +433,9 @@ row measures. No figure here comes from the model.
      - boost_loop
      - extracted core
    * - Plate node step in the zero conversion after -20 nA
-     - 9.5
-     - 16
-     - 16
+     - 9.1
+     - 17
+     - 17
      - uV
      - +-40 (project)
      - chain
@@ -449,7 +449,7 @@ row measures. No figure here comes from the model.
      - ota_gain
      - OTA schematic
    * - Buffer phase margin in hold
-     - 89.1
+     - 89.0
      - 89.2
      - 89.3
      - deg
@@ -465,9 +465,9 @@ row measures. No figure here comes from the model.
      - cmfb_loop
      - buffer schematic
    * - Buffer output common mode against vcm at the end of hold
-     - 5.3
-     - 5.3
-     - 7.0
+     - -9.7
+     - -6.9
+     - 9.2
      - mV
      - +-25 (project)
      - buffer
@@ -492,7 +492,7 @@ row measures. No figure here comes from the model.
 The full-scale error and the untrimmed gain error reach 12% to 15% at
 ss_cold and ff_hot because the kit's MIM capacitance moves by about 12% at
 its corners, which the trim removes (section 6). The supply current limit
-applies at tt only, and ff_hot draws 87.1 uA. The mean offset after autozero
+applies at tt only, and ff_hot draws 86.8 uA. The mean offset after autozero
 is about -60 uV at every corner with a sigma of 5.5 uV to 7.7 uV, and the
 means at codes 0 and 63 agree within 1 uV. The zero-input error is that of
 the run without mismatch. Over mismatch the zero-current conversion spreads
@@ -554,52 +554,52 @@ far more (section 10).
      - Zero reading (mV)
    * - tt
      - 20 pF
-     - 19.73
+     - 19.74
      - 30
-     - 29.85
+     - 29.90
      - 30
-     - -0.082
+     - -0.053
      - -0.09
    * - tt
      - 1 nF
-     - 19.20
+     - 19.21
      - 25
-     - 25.53
+     - 25.57
      - 26
-     - -0.246
-     - -2.21
+     - -0.210
+     - -1.98
    * - ss_cold
      - 20 pF
-     - 17.49
+     - 17.50
      - 11
-     - 12.54
+     - 12.64
      - 13
-     - -0.412
+     - -0.341
      - -0.19
    * - ss_cold
      - 1 nF
-     - 16.94
+     - 16.95
      - 7
-     - 7.88
+     - 7.97
      - 8
-     - -0.062
-     - -2.38
+     - +0.021
+     - -2.51
    * - ff_hot
      - 20 pF
      - 22.41
      - 52
-     - 51.83
+     - 51.85
      - 52
-     - -0.094
+     - -0.083
      - -0.09
    * - ff_hot
      - 1 nF
      - 21.89
      - 48
-     - 47.76
+     - 47.77
      - 48
-     - -0.330
-     - -3.35
+     - -0.134
+     - -1.75
 
 The figure below shows the gain of every conversion that these runs read
 (doc/records/transfer.md), against the drawn law at typical. At code 32 the
@@ -843,7 +843,8 @@ rst_n low enters the same state at once.
 
 The outputs then keep roughly the last result on their own capacitance and
 drift. In a run of the chain deck of section 5 at tt with en falling at
-75 us (ngspice on the extracted core, a deck outside the repository), the
+75 us (ngspice on the extracted core, a deck outside the repository, on
+a revision before the CMFB clock was stopped in hold), the
 first conversion read 394.38 mV at 0.7 us after valid. After pd rose,
 outp - outn fell to 392.4 mV in 4 us and to 390.0 mV in 135 us, while the
 common mode rose from 0.905 V to 0.979 V. we was kicked by about 3 mV as
@@ -852,7 +853,7 @@ outp and outn while valid is low must therefore not be used.
 
 When en rises, 10 ticks of wake-up with azi and azs high precede tick 0,
 so the first autozero lasts 40 ticks and we never leaves vref. The bias
-settles within 0.72 us and the first valid comes 159.95 us after en at
+settles within 0.72 us and the first valid comes 159.96 us after en at
 every corner. The first conversion after wake-up reads up to 202 uV from
 the later ones (section 7.2). Power-down draws at most 0.17 uA at ff_hot,
 1.98 V and 70 C on the analog supply alone. The sequencer is placed
@@ -990,13 +991,13 @@ leaves out the hold buffer and the CMFB.
      - 174.78 mV
      - 223.84 mV
    * - V1 - V0 at +10 nA, transistors
-     - 197.18 mV
-     - 174.67 mV
-     - 223.97 mV
+     - 197.24 mV
+     - 174.79 mV
+     - 223.99 mV
    * - agreement (limit 1%)
-     - 0.056%
-     - 0.063%
-     - 0.058%
+     - 0.085%
+     - 0.007%
+     - 0.067%
    * - C_F at code 0, trim unit
      - 4.054 pF, 31.78 fF
      - 4.538 pF, 36.88 fF

@@ -1514,3 +1514,56 @@ to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
    crossings``, ``make kernel`` and ``make model-1n``) and the bench times
    of section 7 come from revisions before this change and were not run
    again.
+
+13.3 Bench times after the change
+   One ``.ci/run`` on a clean clone of 6f5d2b8, with nothing else running
+   on the machine, took 2372 s, of which the readout's sign-off took
+   2290 s. The wall time of each long run, from its run folder, is listed
+   below; the trims still ran at niceness 10 (10.8).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Start and end, s into the run
+        - Wall time
+      * - chain, each corner
+        - 43 to 602-614
+        - 559 s to 571 s
+      * - inl, tt and ss_cold
+        - 606-615 to 1385-1394
+        - 770 s to 788 s
+      * - inl, ff_hot
+        - 1386 to 2162
+        - 776 s
+      * - trim, 20 pF, each corner
+        - 43 to 1399-1429
+        - 1356 s to 1386 s
+      * - trim, 1 nF, tt and ss_cold
+        - 43 to 2144-2160
+        - 2101 s to 2117 s
+      * - trim, 1 nF, ff_hot
+        - 602 to 2329
+        - 1727 s
+      * - model, each corner
+        - 1776-1777 to 1960-1974
+        - 184 s to 197 s
+      * - offset, 240 runs
+        - 1394 to 1769
+        - 375 s in all
+      * - buffer, az_range, flow and the rest
+        - 1769 to 2014
+        - 45 s or less each, flow 89 s
+
+   Alone on the machine, ``signoff sim signoff/ammeter.toml trim --corner
+   tt --at cel=1n`` took 645 s of wall time and 1742 s of CPU over its
+   three sessions, and the same with 20 pF 339 s and 898 s. The 1 nF trims
+   therefore ran at about a third of a core for most of the sign-off: the
+   chains and the inl runs kept a core each, and the fifteen to eighteen
+   trim sessions shared the other five. The 1 nF trim at ff_hot ended the
+   sign-off, 167 s after everything else. The trims now run at the
+   priority of every other run. A scheduling estimate (a scratch script
+   that shares the cores in proportion to each process's weight, with the
+   CPU times above) gave the longest run as 1213 s at equal priority
+   against 1770 s at niceness 10, and the whole sign-off within 4% of the
+   same time; it underestimated the run of 6f5d2b8 by about 20%.

@@ -20,36 +20,36 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `.ci/run` on a clean clone of commit 385b65d (CI_MINUTES). signoff/integrator.toml ended in SIGNOFF PASS and signoff/ammeter.toml in SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `.ci/run` on a clean clone of commit 6f5d2b8, which took 2372 s (39.5 minutes) on 8 cores with nothing else running. signoff/integrator.toml ended in SIGNOFF PASS and signoff/ammeter.toml in SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason.
 
 | Row | Limit | Worst (where) | Netlist of the core |
 |---|---|---|---|
-| Full-scale error at code 32, tt | 3% | 1.42% | extracted |
-| Full-scale error at code 32, every corner | 16% | 12.6% (ss_cold) | extracted |
-| Gain error after trim, 20 pF and 1 nF | 0.6% | 0.41% (ss_cold, 20 pF), 0.33% (ff_hot, 1 nF) | extracted |
+| Full-scale error at code 32, tt | 3% | 1.37% | extracted |
+| Full-scale error at code 32, every corner | 16% | 12.5% (ss_cold) | extracted |
+| Gain error after trim, 20 pF and 1 nF | 0.6% | 0.34% (ss_cold, 20 pF), 0.21% (tt, 1 nF) | extracted |
 | INL of full scale | 0.2% | 0.059% (ss_cold) | extracted |
 | Offset after autozero, mean ± 3 sigma of 40, codes 0 and 63 | ±150 uV | −83.8 uV (ff_hot, code 0) | extracted |
 | Noise per sample, 20 pF | 10 pA | 8.52 pA (ff_hot) | extracted |
-| Supply current at tt | 75 uA | 66.0 uA | extracted |
+| Supply current at tt | 75 uA | 65.8 uA | extracted |
 | Power-down current at ff_hot | 1 uA | 0.17 uA | extracted |
 | Integrator phase margin, 20 pF and 1 nF | 55° | 71.5° (ff_hot, 1 nF) | extracted |
 | Autozero loop phase margin | 55° | 89.6° (ff_hot) | extracted |
-| Buffer phase margin | 55° | 89.1° (ss_cold) | buffer schematic |
+| Buffer phase margin | 55° | 89.0° (ss_cold) | buffer schematic |
 | Buffer common-mode loop phase margin | 55° (project) | 89.5° (ff_hot) | buffer schematic |
 | Gain-boost loop overshoot | 13% (project) | 8.0% (tt) | extracted |
-| Buffer common mode | ±25 mV | 7.0 mV (ss_cold) | buffer schematic |
+| Buffer common mode | ±25 mV | −9.7 mV (ff_hot) | buffer schematic |
 | Bias settling | 10 us | 0.72 us (ss_cold) | bias schematic |
-| Plate node step after −20 nA | ±40 uV (project) | 16 uV (tt) | extracted |
+| Plate node step after −20 nA | ±40 uV (project) | 17 uV (tt) | extracted |
 | Autozero window | ±7.5 mV (project) | −9.50 mV (ff_hot), +12.0 mV (ss_cold) | extracted |
 | Offset before autozero, sigma | 1600 uV (project) | 1003 uV (ss_cold, 40 samples); 1366 uV over 120 seeds outside CI (design note 10.7) | extracted |
 | OTA open-loop gain, 0.30 V to 1.30 V | 90 dB (project) | 84.1 dB (ff_hot), pending after three attempts | OTA schematic |
-| Zero-input error at 70 °C (stretch) | 20 pA | 2.4 pA | extracted |
-| Model against transistors, V1 − V0 at 10 nA, code 32, 20 pF | 1% | 0.063% (ss_cold) | extracted (model parameters from its block runs) |
+| Zero-input error at 70 °C (stretch) | 20 pA | 2.5 pA | extracted |
+| Model against transistors, V1 − V0 at 10 nA, code 32, 20 pF | 1% | 0.085% (tt) | extracted (model parameters from its block runs) |
 | Model noise per sample, 20 pF, without the hold buffer and CMFB | none | 7.74 pA (ff_hot) | model (parameters from the extracted core) |
 | Model against transistors with 1 nF, fourth conversion at 10 nA after zero, tt (`make model-1n`, outside CI) | none | 0.14% | extracted (model parameters from its block runs) |
 | Spread of 30 conversions under 100 pA rms of white current noise against the model, tt (`make kernel`, outside CI) | none | 1.922 mV against 1.971 mV (ratio 0.975, sampling error about 13%) | extracted |
 
-The first two model rows come from the model bench of that `.ci/run`, and the last two from `make model-1n` and `make kernel` at tt, which ran on the revision before the hold buffer's sinks were widened (design note 10.11) and were not repeated.
+The first two model rows come from the model bench of that `.ci/run`, and the last two from `make model-1n` and `make kernel` at tt, which ran on the revision before the hold buffer's sinks were widened (design note 10.11), and before the buffer's common-mode feedback was clocked only while it samples (design note 13), and were not repeated.
 
 The records of the runs outside CI are in doc/records, and the design notes give each failure met while building, with its cause and fix.
 

@@ -30,9 +30,9 @@ NOMINAL_CODE = 32
 SIDE_CODES   = (12, 52)
 
 # Each trim runs three ngspice sessions under one job of the sign-off, so
-# the machine carries more runs than cores. They run at the priority of every
-# other run: the 1 nF trim holds the longest chain of conversions that depend
-# on each other, and at a lower priority it ended the sign-off.
+# the machine carries more runs than cores. At a lower priority the trims
+# take the cores that the single-run benches running beside them leave idle.
+NICENESS = 10
 
 
 def side_by_side(jobs):
@@ -57,6 +57,7 @@ def main():
         print(f"trim: unknown electrode {cel!r}", file=sys.stderr)
         return 1
     settle, after = SETTLE[cel], AFTER_CODE[cel]
+    os.nice(NICENESS)
 
     try:
         with ExitStack() as stack:

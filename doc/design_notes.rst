@@ -1561,9 +1561,23 @@ to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
    therefore ran at about a third of a core for most of the sign-off: the
    chains and the inl runs kept a core each, and the fifteen to eighteen
    trim sessions shared the other five. The 1 nF trim at ff_hot ended the
-   sign-off, 167 s after everything else. The trims now run at the
-   priority of every other run. A scheduling estimate (a scratch script
-   that shares the cores in proportion to each process's weight, with the
-   CPU times above) gave the longest run as 1213 s at equal priority
-   against 1770 s at niceness 10, and the whole sign-off within 4% of the
-   same time; it underestimated the run of 6f5d2b8 by about 20%.
+   sign-off, 167 s after everything else.
+
+13.4 Trims at equal priority (not kept)
+   A scheduling estimate (a scratch script that shares the cores in
+   proportion to each process's weight, with the CPU times above) gave
+   the longest run as 1213 s with the trims at the priority of every other
+   run, against 1770 s at niceness 10, and the whole sign-off within 4% of
+   the same time. bc9c058 ran the trims so, and its ``.ci/run`` on a clean
+   clone, again alone on the machine, took 3204 s (readout 3118 s). The
+   chains took 1723 s to 1791 s, the inl runs 1391 s to 1482 s, the 20 pF
+   trims 1281 s to 1318 s and the 1 nF trims 2135 s and 2182 s (tt and
+   ss_cold) and 1458 s (ff_hot). The chain's figures differed from the run
+   of 6f5d2b8 by up to 0.003 points of full-scale error, 0.06 pA and
+   1 uV, although its deck and netlist were the same, and every other row
+   read the same.
+   With eighteen runs on eight cores from the start, each ran slower than
+   its share, and the chains, which had held a core each, became as long
+   as the trims. The trims run at niceness 10 again, as in 6f5d2b8, whose
+   run is the shortest so far; its 1 nF trims at tt and ss_cold are the
+   only runs over 30 minutes.

@@ -739,9 +739,9 @@ it.
      - 4
    * - wake-up
      - 20 pF
-     - first minus third -148 uV (tt), +106 uV (ss_cold), -202 uV (ff_hot),
-       second within 0.06 mV of the third
-     - 1
+     - first minus third -99 uV (tt), +93 uV (ss_cold), -134 uV (ff_hot),
+       second within 0.05 mV of the third
+     - 0
    * - wake-up
      - 1 nF
      - zero-current conversions 4 to 8 of the trim runs read -1.5 mV to
@@ -854,7 +854,7 @@ outp and outn while valid is low must therefore not be used.
 When en rises, 10 ticks of wake-up with azi and azs high precede tick 0,
 so the first autozero lasts 40 ticks and we never leaves vref. The bias
 settles within 0.72 us and the first valid comes 159.96 us after en at
-every corner. The first conversion after wake-up reads up to 202 uV from
+every corner. The first conversion after wake-up reads up to 134 uV from
 the later ones (section 7.2). Power-down draws at most 0.17 uA at ff_hot,
 1.98 V and 70 C on the analog supply alone. The sequencer is placed
 beside it and keeps its 1 MHz clock in power-down. OpenSTA on its routed
@@ -940,10 +940,6 @@ row stands there.
      - 90 dB (project)
      - 68.9 dB at 1.30 V
      - make crossings, schematic
-   * - First conversion after wake-up against the third
-     - 0.2 mV
-     - 202.3 uV at ff_hot
-     - make wake, extracted core, three attempts
    * - Plate node after a +20 nA conversion
      - 40 uV (project)
      - 160 uV at ss_cold, 67 uV in a rework not kept

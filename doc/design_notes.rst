@@ -1581,3 +1581,37 @@ to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
    as the trims. The trims run at niceness 10 again, as in 6f5d2b8, whose
    run is the shortest so far; its 1 nF trims at tt and ss_cold are the
    only runs over 30 minutes.
+
+13.5 First conversion after wake-up and the plate node after +20 nA
+   On 2bdc448, ``signoff sim signoff/ammeter.toml chain --corner C --at
+   repeat=1`` (the runs of ``make wake``, one corner a run, side by side)
+   and ``... --at order=1`` at each corner, on the extracted core, read the
+   figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - First, second, third at +20 nA
+        - First minus third
+        - Plate node across the zero conversion after +20 nA
+      * - tt
+        - 394.520, 394.575, 394.619 mV
+        - -98.8 uV
+        - 46 uV
+      * - ss_cold
+        - 349.911, 349.780, 349.819 mV
+        - +92.6 uV
+        - 160 uV
+      * - ff_hot
+        - 447.977, 448.065, 448.111 mV
+        - -133.8 uV
+        - 33.8 uV
+
+   Before the CMFB clock was stopped in hold, the first conversion read
+   148 uV less than the third at tt, 105.5 uV more at ss_cold and 202.3 uV
+   less at ff_hot, so the wake-up case now holds within 0.2 mV (0.05% of
+   full scale) at every corner and leaves signoff/pending. Why the
+   stopped clock moved it was not traced. The plate node after +20 nA is
+   unchanged at ss_cold (160 uV against 40 uV) and stays pending with its
+   best figure.

@@ -190,13 +190,14 @@ the figures of that run, the fix and the run that covers it.
      - ss_cold: vbp still moved by 0.97 mV between 10 us and 20 us after en,
        while the first conversion after wake-up was delivered as valid.
      - first conversion after wake-up
-     - Not mended. ``make wake`` repeats +20 nA three times after
-       wake-up. On the extracted core the first conversion reads 202.3 uV
-       less than the third at ff_hot, 148 uV less at tt and 105.5 uV more
-       at ss_cold, against 0.2 mV (0.05% of full scale). Three changes of
-       the bias cell's filter met ff_hot but not ss_cold (design note 8.7),
-       so the case stands in signoff/pending with its best figure.
-     - ``make wake`` (doc/design_notes.rst, section 5)
+     - ``make wake`` repeats +20 nA three times after wake-up. Three
+       changes of the bias cell's filter met ff_hot but not ss_cold
+       (design note 8.7), and the first conversion read up to 202.3 uV
+       from the third. Since the buffer's common-mode feedback is clocked
+       only while the buffer samples (design note 13), it reads 98.8 uV
+       less at tt, 92.6 uV more at ss_cold and 133.8 uV less at ff_hot,
+       within 0.2 mV (0.05% of full scale) at every corner.
+     - ``make wake`` on the extracted core (design note 13.5)
    * - 17
      - tt, 1 nF, code 32: we sat about 0.2 mV below its autozero level in
        the window, C_dl followed it, and a step of current read 3.6%, 0.9%

@@ -1576,11 +1576,22 @@ to about 13%. Their mean is -0.34 mV (doc/records/kernel.md).
    of 6f5d2b8 by up to 0.003 points of full-scale error, 0.06 pA and
    1 uV, although its deck and netlist were the same, and every other row
    read the same.
-   With eighteen runs on eight cores from the start, each ran slower than
-   its share, and the chains, which had held a core each, became as long
-   as the trims. The trims run at niceness 10 again, as in 6f5d2b8, whose
-   run is the shortest so far; its 1 nF trims at tt and ss_cold are the
-   only runs over 30 minutes.
+   The chains, which had held a core each, became as long as the trims,
+   and the trims run at niceness 10 again.
+
+13.6 Clean-clone run of 4c88fe4
+   4c88fe4 holds the circuit and scheduling of 6f5d2b8. Its ``.ci/run`` on
+   a clean clone, alone on the machine, ended green in 2958 s (readout
+   2872 s), against 2372 s for 6f5d2b8. Every run was slower by about the
+   same factor: the chains 696 s to 714 s, the inl runs 865 s to 938 s,
+   the 20 pF trims 1794 s to 1875 s, and the 1 nF trims 2693 s and 2637 s
+   (tt and ss_cold) and 2172 s (ff_hot). The rows read as in the run of
+   6f5d2b8, with the chain's figures within 0.003 points of full-scale
+   error, 0.05 pA and 1 uV. The same work thus took 25% longer in one run
+   than in the other, so the 3204 s of bc9c058 (13.4) does not by itself
+   show that equal priority is slower; the starved chains do show it. In
+   both runs at niceness 10 the 1 nF trims and, in 4c88fe4, the 20 pF
+   trims ran over 30 minutes of wall time.
 
 13.5 First conversion after wake-up and the plate node after +20 nA
    On 2bdc448, ``signoff sim signoff/ammeter.toml chain --corner C --at

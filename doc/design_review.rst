@@ -214,10 +214,13 @@ the figures of that run, the fix and the run that covers it.
      - CI time with extraction
      - The trim's runs of one step are independent and run side by side,
        each current in its own run (design note 2.3), at a lower priority
-       than the single-run benches (10.8). The clean-clone run of 87e5ea7
-       on the extracted core took 53 minutes, but the 1 nF trims ran over
-       30 minutes of wall time each.
-     - bench times in the design notes, section 7; design note 6.9
+       than the single-run benches (10.8). The buffer's common-mode
+       feedback is clocked only while the buffer samples, which cut a
+       cycle's CPU time by about a quarter (design note 13). The
+       clean-clone runs of 6f5d2b8 and 4c88fe4 took 40 and 49 minutes, but
+       the 1 nF trims ran over 30 minutes of wall time in both.
+     - bench times in the design notes, sections 7 and 13.3 to 13.6;
+       design note 6.9
    * - 19
      - Four schematics were written by a program from size tables.
      - maintenance

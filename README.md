@@ -20,7 +20,7 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `.ci/run` on a clean clone of commit 6f5d2b8, which took 2372 s (39.5 minutes) on 8 cores with nothing else running. signoff/integrator.toml ended in SIGNOFF PASS and signoff/ammeter.toml in SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `.ci/run` on a clean clone of commit 6f5d2b8, which took 2372 s (39.5 minutes) on 8 cores with nothing else running. The clean-clone run of 4c88fe4, the same circuit, ended green in 2958 s (49.3 minutes) and read the same rows, the chain's within 0.003 points of full-scale error, 0.05 pA and 1 uV (design note 13.6). signoff/integrator.toml ended in SIGNOFF PASS and signoff/ammeter.toml in SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason.
 
 | Row | Limit | Worst (where) | Netlist of the core |
 |---|---|---|---|

@@ -392,12 +392,13 @@ row measures. No figure here comes from the model.
      - 75 at tt
      - chain
      - extracted core
-   * - Power-down current
-     - 0.032
-     - 0.035
+   * - Power-down current at ff_hot, analog supply alone (the sequencer
+       adds its clock power, section 8)
+     -
+     -
      - 0.166
      - uA
-     - 1 at ff_hot
+     - 1
      - chain
      - extracted core
    * - First valid after en rises
@@ -739,9 +740,10 @@ it.
      - 4
    * - wake-up
      - 20 pF
-     - first minus third -99 uV (tt), +93 uV (ss_cold), -134 uV (ff_hot),
-       second within 0.05 mV of the third
-     - 0
+     - after a long power-down the first fails the 0.2 mV criterion at
+       ss_cold and at ff, 1.62 V, 70 C, and the second is within 0.05 mV
+       of the third
+     - 1
    * - wake-up
      - 1 nF
      - zero-current conversions 4 to 8 of the trim runs read -1.5 mV to
@@ -854,9 +856,9 @@ outp and outn while valid is low must therefore not be used.
 When en rises, 10 ticks of wake-up with azi and azs high precede tick 0,
 so the first autozero lasts 40 ticks and we never leaves vref. The bias
 settles within 0.72 us and the first valid comes 159.96 us after en at
-every corner. The first conversion after wake-up reads up to 134 uV from
-the later ones (section 7.2). Power-down draws at most 0.17 uA at ff_hot,
-1.98 V and 70 C on the analog supply alone. The sequencer is placed
+every corner. The first conversion after wake-up must be discarded
+(section 7.2). Power-down draws 0.035 uA at tt and at most 0.17 uA at
+ff_hot, 1.98 V and 70 C on the analog supply alone. The sequencer is placed
 beside it and keeps its 1 MHz clock in power-down. OpenSTA on its routed
 netlist (stock OpenROAD flow, default switching activity, outside CI) gives
 the sequencer's own supply in the table below. The kit has no Liberty view

@@ -313,3 +313,9 @@ below code 12), and the four cases below were found.
        note 10.12), which the datasheet states.
      - ``make mismatch`` (doc/records/mismatch_trim.md and
        mismatch_zero.md)
+   * - 26
+     - Long power-down, ss_cold and ff at 1.62 V, 70 C: bias and vbp start
+       from off and the first conversion misses 0.2 mV.
+     - costs one conversion
+     - Datasheet 7.2 discards it.
+     - none, make wake starts soon after reset

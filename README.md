@@ -27,11 +27,11 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Full-scale error at code 32, tt | 3% | 1.37% | extracted |
 | Full-scale error at code 32, every corner | 16% | 12.5% (ss_cold) | extracted |
 | Gain error after trim, 20 pF and 1 nF | 0.6% | 0.34% (ss_cold, 20 pF), 0.21% (tt, 1 nF) | extracted |
-| INL of full scale | 0.2% | 0.059% (ss_cold) | extracted |
+| INL of full scale, 20 pF | 0.2% | 0.059% (ss_cold) | extracted |
 | Offset after autozero, mean ± 3 sigma of 40, codes 0 and 63 | ±150 uV | −83.8 uV (ff_hot, code 0) | extracted |
 | Noise per sample, 20 pF | 10 pA | 8.52 pA (ff_hot) | extracted |
 | Supply current at tt | 75 uA | 65.8 uA | extracted |
-| Power-down current at ff_hot | 1 uA | 0.17 uA | extracted |
+| Power-down current at ff_hot, analog supply alone (the sequencer adds its clock power, datasheet section 8) | 1 uA | 0.17 uA | extracted |
 | Integrator phase margin, 20 pF and 1 nF | 55° | 71.5° (ff_hot, 1 nF) | extracted |
 | Autozero loop phase margin | 55° | 89.6° (ff_hot) | extracted |
 | Buffer phase margin | 55° | 89.0° (ss_cold) | buffer schematic |

@@ -1,7 +1,9 @@
-loop: integrator phase margin in the integrate phase, trim code 32
+loop: integrator phase margin in the integrate phase at one trim code
 * ============================================================================
 * loop.sp   integrate-phase loop gain of the integrator
 * ============================================================================
+
+.param trim = 32
 
 .include $ROOT/spice/integrator.spice
 
@@ -25,13 +27,26 @@ cdl    edl    el     {cel}
 cpad   we     0      2p
 
 * ----------------------------------------------------------------------------
-* Integrator in the integrate phase, code 32
+* Integrator in the integrate phase
 * ----------------------------------------------------------------------------
+
+.param bit0 = {trim - 2*floor(trim/2)}
+.param bit1 = {floor(trim/2) - 2*floor(trim/4)}
+.param bit2 = {floor(trim/4) - 2*floor(trim/8)}
+.param bit3 = {floor(trim/8) - 2*floor(trim/16)}
+.param bit4 = {floor(trim/16) - 2*floor(trim/32)}
+.param bit5 = {floor(trim/32) - 2*floor(trim/64)}
+vt0    t0     0      {vdd*bit0}
+vt1    t1     0      {vdd*bit1}
+vt2    t2     0      {vdd*bit2}
+vt3    t3     0      {vdd*bit3}
+vt4    t4     0      {vdd*bit4}
+vt5    t5     0      {vdd*bit5}
 
 vlow   low    0      0
 vhigh  high   0      {vdd}
-xint   vdd 0 we inn vref out az az nbias pbias low low low low low low low
-+      low high integrator_core
+xint   vdd 0 we inn vref out az az nbias pbias low low low t0 t1 t2 t3 t4
++      t5 integrator_core
 
 * Voltage injection into the OTA gate, which draws no current, so the loop
 * gain is -v(we)/v(inn) directly.

@@ -258,11 +258,12 @@ current across the whole electrode and 2 pF of pad capacitance on we.
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from one ``.ci/run`` on a clean clone of 6f5d2b8,
-which ran ``signoff run`` on signoff/ammeter.toml and
-signoff/integrator.toml. The last row comes from the second and every other
-row from the first. Typ is the tt figure, and Min and Max are the least and
-greatest over tt, ss_cold and ff_hot. The bench column names the run. Benches that place the integrator core simulate its
+The figures below come from ``.ci/run`` on clean clones, which ran
+``signoff run`` on signoff/ammeter.toml and signoff/integrator.toml. The
+last row comes from the second and every other row from the first. The two
+integrator phase margin rows come from the run of 4c842f9, and every other
+row from the run of 6f5d2b8. Typ is the tt figure, and Min and Max are the
+least and greatest over tt, ss_cold and ff_hot. The bench column names the run. Benches that place the integrator core simulate its
 extracted netlist with parallel fingers merged, and every other block runs
 from its schematic. The last column gives the netlist of the block that the
 row measures. No figure here comes from the model.
@@ -409,10 +410,10 @@ row measures. No figure here comes from the model.
      -
      - chain
      - extracted core
-   * - Integrator phase margin, 20 pF and 1 nF
-     - 71.5
-     - 78.1
-     - 88.4
+   * - Integrator phase margin, 20 pF and 1 nF, codes 0 and 63
+     - 67.5
+     - 74.4
+     - 94.0
      - deg
      - 55
      - loop
@@ -481,10 +482,10 @@ row measures. No figure here comes from the model.
      - 10
      - bias
      - bias schematic
-   * - Integrator phase margin, drawn core alone
-     - 72.0
-     - 78.5
-     - 88.8
+   * - Integrator phase margin, drawn core alone, codes 0 and 63
+     - 68.1
+     - 74.9
+     - 94.2
      - deg
      - 55
      - loop (integrator.toml)
@@ -493,7 +494,10 @@ row measures. No figure here comes from the model.
 The full-scale error and the untrimmed gain error reach 12% to 15% at
 ss_cold and ff_hot because the kit's MIM capacitance moves by about 12% at
 its corners, which the trim removes (section 6). The supply current limit
-applies at tt only, and ff_hot draws 86.8 uA. The mean offset after autozero
+applies at tt only, and ff_hot draws 86.8 uA. The integrator's phase
+margin is least at code 63, where the larger C_F feeds more of the output
+back and the loop crosses over at 4.3 MHz at tt against 2.9 MHz at code 0,
+and its Typ is the least at tt. The mean offset after autozero
 is about -60 uV at every corner with a sigma of 5.5 uV to 7.7 uV, and the
 means at codes 0 and 63 agree within 1 uV. The zero-input error is that of
 the run without mismatch. Over mismatch the zero-current conversion spreads

@@ -20,7 +20,7 @@ The integrator's folded-cascode OTA is autozeroed once per cycle through an auxi
 
 ## Results
 
-The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `.ci/run` on a clean clone of commit 6f5d2b8, which took 2372 s (39.5 minutes) on 8 cores with nothing else running. The clean-clone run of 4c88fe4, the same circuit, ended green in 2958 s (49.3 minutes) and read the same rows, the chain's within 0.003 points of full-scale error, 0.05 pA and 1 uV (design note 13.6). signoff/integrator.toml ended in SIGNOFF PASS and signoff/ammeter.toml in SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason.
+The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is drawn. signoff/integrator.toml signs it off with drc, lvs and its integrate-phase phase margin at trim codes 0 and 63 on Magic's extracted netlist (capacitance only). The readout's benches in signoff/ammeter.toml simulate the core's extracted netlist with parallel fingers merged (`make pex`), and the other blocks' schematics. The table gives the worst figure of each row over tt, ss_cold and ff_hot from one `.ci/run` on a clean clone of commit 6f5d2b8, which took 2372 s (39.5 minutes) on 8 cores with nothing else running. The clean-clone run of 4c88fe4, the same circuit, ended green in 2958 s (49.3 minutes) and read the same rows, the chain's within 0.003 points of full-scale error, 0.05 pA and 1 uV (design note 13.6). The integrator phase margin row comes from the clean-clone run of 4c842f9, which took 3711 s (61.9 minutes). In each of these runs signoff/integrator.toml ended in SIGNOFF PASS and signoff/ammeter.toml in SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason.
 
 | Row | Limit | Worst (where) | Netlist of the core |
 |---|---|---|---|
@@ -32,7 +32,7 @@ The integrator core (OTA, C_F0, trim array, switches, C_OFF and drivers) is draw
 | Noise per sample, 20 pF | 10 pA | 8.52 pA (ff_hot) | extracted |
 | Supply current at tt | 75 uA | 65.8 uA | extracted |
 | Power-down current at ff_hot, analog supply alone (the sequencer adds its clock power, datasheet section 8) | 1 uA | 0.17 uA | extracted |
-| Integrator phase margin, 20 pF and 1 nF | 55° | 71.5° (ff_hot, 1 nF) | extracted |
+| Integrator phase margin, 20 pF and 1 nF, codes 0 and 63 | 55° | 67.5° (ff_hot, 1 nF, code 63) | extracted |
 | Autozero loop phase margin | 55° | 89.6° (ff_hot) | extracted |
 | Buffer phase margin | 55° | 89.0° (ss_cold) | buffer schematic |
 | Buffer common-mode loop phase margin | 55° (project) | 89.5° (ff_hot) | buffer schematic |

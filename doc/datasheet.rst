@@ -721,7 +721,11 @@ it.
    figures are those of ``make memory`` (doc/records/memory.md, code 32,
    each current held four cycles in the order +20, -20 and 0 nA from
    power-down) and of ``make wake`` (+20 nA in the first three conversions
-   after wake-up, 20 pF), both on the extracted core.
+   after wake-up, 20 pF), both on the extracted core. Both start from an
+   operating point computed before the sequencer's outputs are valid and
+   let en rise 3.3 us after reset (benches/fixture.spice), so neither shows
+   the long power-down that the 20 pF wake-up row states, and no bench in
+   the repository starts from one.
 
 .. list-table::
    :header-rows: 1
